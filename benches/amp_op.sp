@@ -30,6 +30,7 @@ cbn xn 0 300f
 rbp xp vcm 3.3g
 rbn xn vcm 3.3g
 
+.option trtol=1
 .control
 set num_threads=1
 save op on

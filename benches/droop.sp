@@ -28,6 +28,7 @@ xsel selbs 0 0 vdd vdd selb sky130_fd_sc_hd__buf_2
 xselinv selb 0 0 vdd vdd sel sky130_fd_sc_hd__inv_1
 xcell wr inp inn vcm sel selb xp xn op on vdd 0 skavo_cell
 
+.option trtol=1
 .control
 set num_threads=1
 save xcell.ptop xcell.pbot xcell.ntop xcell.nbot

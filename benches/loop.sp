@@ -332,6 +332,7 @@ rbusdn bdn vcm 1g
 l2 cm2s cm2d 1g
 c2 cm2d inj2 1
 v2 inj2 0 0 ac 1
+.option trtol=1
 .control
 set num_threads=1
 save oap oan bap ban iap ian bzp bzn izp izn cm1s cm1d cm2s cm2d

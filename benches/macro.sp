@@ -54,6 +54,7 @@ cloadn outn 0 1.5p
 xlready ready 0 0 vbench vbench ready_l sky130_fd_sc_hd__buf_2
 xlvalid valid 0 0 vbench vbench valid_l sky130_fd_sc_hd__buf_2
 
+.option trtol=1
 .control
 set num_threads=1
 save v(outp) v(outn) v(valid) v(ready) i(vdd) v(clk_ref) v(xskavo.xcore.tap1) v(xskavo.xcore.tap32) v(xskavo.xcore.vctrl)

@@ -66,6 +66,7 @@ xdb vdd 0 resb selb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 
 + dbr25 dbr25b dbr26 dbr26b dbr27 dbr27b dbr28 dbr28b dbr29 dbr29b dbr30 dbr30b dbr31 dbr31b dbr32 dbr32b
 + skavo_drivers
 
+.option trtol=1
 .control
 set num_threads=1
 save clka op on inp inn rst rstb short shortb read1 read1b dar1 dar1b vdd

@@ -46,6 +46,7 @@ xcore inp inn vcm iref outp outn clk_ref park run hold amp_reset
 cloadp outp 0 1.5p
 cloadn outn 0 1.5p
 
+.option trtol=1
 .control
 set num_threads=1
 save i(vdd) v(iref) v(xcore.vctrl) v(xcore.vctrlp)

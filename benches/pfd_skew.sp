@@ -28,6 +28,7 @@ Xbhold holdsrc 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 Xpfd ref fb hold up upb dn dnb vdd 0 skavo_pfd
 Xpump up dn upb dnb pd vbn vbp vctrl vdd 0 skavo_pump
 
+.option trtol=1
 .control
 set num_threads=1
 save i(vctrl) v(up) v(dn) v(ref) v(fb)

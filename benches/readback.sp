@@ -120,6 +120,7 @@ cloadn outn 0 1.5p
 * loop capacitor started near lock, so the loop only trims it
 .ic v(xcore.vctrl)=1.1
 
+.option trtol=1
 .control
 set num_threads=1
 save v(outp) v(outn) v(srcp) v(srcn) v(xcore.vctrl)

@@ -91,6 +91,7 @@ vselbb selbb 0 pwl(0 {vdd} 160n {vdd} 160.2n 0 255n 0 255.2n {vdd})
 vselc selc 0 pwl(0 0 288n 0 288.2n {vdd})
 vselbc selbc 0 pwl(0 {vdd} 288n {vdd} 288.2n 0)
 
+.option trtol=1
 .control
 set num_threads=1
 save op on i(vddamp) i(vddbias)

@@ -38,6 +38,7 @@ xl2 t2 vdd 0 tapload
 xl3 t3 vdd 0 tapload
 xl4 t4 vdd 0 tapload
 
+.option trtol=1
 .control
 set num_threads=1
 set vnow = 1.1

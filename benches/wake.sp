@@ -69,6 +69,7 @@ Xc30 tap30 vdd 0 cellload
 Xc31 tap31 vdd 0 cellload
 Xc32 tap32 vdd 0 cellload
 
+.option trtol=1
 .control
 set num_threads=1
 save vdd xdll.tap0 tap32 vctrl

@@ -24,6 +24,7 @@ cxn xn 0 100f
 cop op 0 100f
 con on 0 100f
 
+.option trtol=1
 .control
 set num_threads=1
 let cs = 100e-15
