@@ -8,6 +8,8 @@ file mkdir $out
 read_slang rtl/skavo_seq.sv --top skavo_seq
 synth -top skavo_seq -flatten
 dfflibmap -liberty $lib -dont_use *lpflow*
+# dfflibmap gives every flop its own inverter on an active-low reset or a falling clock
+opt_merge
 abc -liberty $lib -dont_use *lpflow*
 opt_clean
 # tie cells for constants, so every net is driven by a kit cell

@@ -1,8 +1,9 @@
 // Sequencer of the Skavo sampling memory.
 // After power-down or reset it releases the parked control node, runs the delay-locked line and raises
-// ready 60 reference periods later. A trigger sampled while ready stops the launcher at the next edge,
-// holds the detector and reads the 32 cells out, each with one reset and three amplify periods, then
-// the line resumes and ready returns once the loop has run for a while again.
+// ready WAKE_PERIODS reference periods later. A synchronized trigger sampled while ready stops the
+// launcher, holds the detector and reads the 32 cells out, each with one reset and three amplify
+// periods, then the line resumes and ready returns RESUME_PERIODS later. The state is decoded from the
+// output flops and one 7-bit counter, to keep the flip-flops (and the power-down leakage) few.
 `timescale 1ns / 1ps
 
 module skavo_seq #(
@@ -23,93 +24,91 @@ module skavo_seq #(
   output logic [4:0]  cell_index
 );
 
-  typedef enum logic [2:0] {OFF, LOCK, ARMED, STOP, READ} state_t;
+  // The counter runs up and ends every wait and the whole readout at all ones, so a wait is loaded
+  // as 128 minus its length (at most 128 periods).
+  localparam logic [6:0] WAKE_START   = 7'(128 - WAKE_PERIODS);
+  localparam logic [6:0] RESUME_START = 7'(128 - RESUME_PERIODS);
 
-  state_t     state;
-  logic [5:0] count;
-  logic [1:0] phase;
+  logic       park_meta;
+  logic       trigger_meta, trigger_sync;
+  logic       enable;
+  logic [6:0] count;
 
-  wire clear_n = rst_n & ~pd;
+  // reset synchronizer: sets at once, releases on the second edge
+  wire clear = pd | ~rst_n;
 
-  always_ff @(posedge clk_ref or negedge clear_n) begin
-    if (!clear_n) begin
-      state     <= OFF;
-      count     <= '0;
-      phase     <= '0;
-      cell_index      <= '0;
-      park      <= 1'b1;
+  always_ff @(posedge clk_ref or posedge clear)
+    if (clear) {park, park_meta} <= 2'b11;
+    else       {park, park_meta} <= {park_meta, 1'b0};
+
+  // trigger synchronizer
+  always_ff @(posedge clk_ref)
+    {trigger_sync, trigger_meta} <= {trigger_meta, trigger};
+
+  // states, decoded from the output flops
+  wire reading  = amp_reset | enable;
+  wire starting = hold & ~reading;
+  wire stopping = ~run & ~hold;
+  wire last     = &count;
+
+  always_ff @(posedge clk_ref or posedge park) begin
+    if (park) begin
       run       <= 1'b0;
       hold      <= 1'b1;
       ready     <= 1'b0;
       amp_reset <= 1'b0;
-      cell_select    <= '0;
+      enable    <= 1'b0;
       valid     <= 1'b0;
+      count     <= '0;
+    end else if (starting) begin
+      run   <= 1'b1;
+      hold  <= 1'b0;
+      count <= WAKE_START;
+    end else if (ready) begin
+      if (trigger_sync) begin
+        run   <= 1'b0;
+        ready <= 1'b0;
+      end
+    end else if (run) begin
+      if (last) ready <= 1'b1;
+      else      count <= count + 1'b1;
+    end else if (stopping) begin
+      // This edge has no launch, so the last pulse's stage-32 edge has no partner.
+      hold      <= 1'b1;
+      amp_reset <= 1'b1;
+      count     <= '0;
     end else begin
-      case (state)
-        OFF: begin
-          state <= LOCK;
-          count <= 6'(WAKE_PERIODS - 1);
-          park  <= 1'b0;
-          run   <= 1'b1;
-          hold  <= 1'b0;
+      // phase 0 resets the amplifier, phases 1 to 3 amplify, valid marks phase 3
+      count <= count + 1'b1;
+      case (count[1:0])
+        2'd0: begin
+          amp_reset <= 1'b0;
+          enable    <= 1'b1;
         end
-
-        LOCK: begin
-          if (count == 0) begin
-            state <= ARMED;
-            ready <= 1'b1;
+        2'd2: valid <= 1'b1;
+        2'd3: begin
+          valid  <= 1'b0;
+          enable <= 1'b0;
+          if (last) begin
+            run   <= 1'b1;
+            hold  <= 1'b0;
+            count <= RESUME_START;
           end else begin
-            count <= count - 1'b1;
+            amp_reset <= 1'b1;
           end
         end
-
-        ARMED: begin
-          if (trigger) begin
-            state <= STOP;
-            run   <= 1'b0;
-            ready <= 1'b0;
-          end
-        end
-
-        // This edge has no launch, so the last pulse's stage-32 edge has no partner.
-        STOP: begin
-          state     <= READ;
-          hold      <= 1'b1;
-          amp_reset <= 1'b1;
-          phase     <= 2'd0;
-          cell_index      <= 5'd0;
-        end
-
-        // phase 0 resets the amplifier, phases 1 to 3 amplify, valid marks phase 3
-        READ: begin
-          phase <= phase + 1'b1;
-          case (phase)
-            2'd0: begin
-              amp_reset <= 1'b0;
-              cell_select    <= 32'd1 << cell_index;
-            end
-            2'd2: valid <= 1'b1;
-            2'd3: begin
-              valid  <= 1'b0;
-              cell_select <= '0;
-              if (cell_index == 5'd31) begin
-                state <= LOCK;
-                count <= 6'(RESUME_PERIODS - 1);
-                run   <= 1'b1;
-                hold  <= 1'b0;
-                cell_index  <= 5'd0;
-              end else begin
-                cell_index      <= cell_index + 1'b1;
-                amp_reset <= 1'b1;
-              end
-            end
-            default: ;
-          endcase
-        end
-
-        default: state <= OFF;
+        default: ;
       endcase
     end
   end
+
+  // The index is loaded on the falling edge, half a period after the enable fell and half a period
+  // before it rises again, so the decoder's inputs never move while a select is enabled. It has no
+  // reset for the same reason: in reset it clears at the next falling edge, after the enable.
+  always_ff @(negedge clk_ref)
+    cell_index <= reading ? count[6:2] : '0;
+
+  always_comb
+    cell_select = enable ? 32'd1 << cell_index : '0;
 
 endmodule

@@ -3,7 +3,9 @@
 // that the first node in the list is cell 1's select.
 `timescale 1ns / 1ps
 
-module skavo_seq_cosim (
+module skavo_seq_cosim #(
+  parameter int WAKE_PERIODS = 60
+) (
   input  logic        clk_ref,
   input  logic        rst_n,
   input  logic        pd,
@@ -20,7 +22,7 @@ module skavo_seq_cosim (
 
   logic [31:0] cell_select;
 
-  skavo_seq sequencer (
+  skavo_seq #(.WAKE_PERIODS(WAKE_PERIODS)) sequencer (
     .clk_ref    (clk_ref),
     .rst_n      (rst_n),
     .pd         (pd),
