@@ -73,3 +73,13 @@ away at every corner. A tight limit (trtol=1) lets it lock at tt (47 ps), ff_hot
 but it still runs away at sf_cold, and the lock errors miss the 50 ps limit except at tt. That the
 result depends on the simulator's step control points at a detector or pump state that is not well
 defined; the cause is not found yet and the row is open.
+
+Sequencer: logic leakage over its budget
+----------------------------------------
+The first sequencer registered all 32 selects one-hot and kept a separate state, phase, index and
+wait counter, 56 flip-flops in all. From the kit's ff_100C_1v95 Liberty it leaked 1.45 uA against a
+0.8 uA budget, about 70% of it in the flip-flops. The selects are now decoded from the 5-bit index
+behind a registered enable, the state is decoded from the output flip-flops, and one 7-bit counter
+serves both the waits and the readout, so 22 flip-flops remain, synchronizers included, and the
+figure is 0.67 uA. Yosys's dfflibmap had also given every flip-flop its own inverter on its reset or
+clock (about 70 nA); the synthesis script now merges them.

@@ -29,6 +29,9 @@ module skavo_seq #(
   localparam logic [6:0] WAKE_START   = 7'(128 - WAKE_PERIODS);
   localparam logic [6:0] RESUME_START = 7'(128 - RESUME_PERIODS);
 
+  if (WAKE_PERIODS < 1 || WAKE_PERIODS > 128 || RESUME_PERIODS < 1 || RESUME_PERIODS > 128)
+    $error("wait lengths must be 1 to 128 periods");
+
   logic       park_meta;
   logic       trigger_meta, trigger_sync;
   logic       enable;
@@ -51,6 +54,7 @@ module skavo_seq #(
   wire stopping = ~run & ~hold;
   wire last     = &count;
 
+  // Everything else is reset by park, so park is high whenever the sequencer is in reset.
   always_ff @(posedge clk_ref or posedge park) begin
     if (park) begin
       run       <= 1'b0;
