@@ -23,9 +23,13 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem $< >/dev/null
 	@grep -q '^\.subckt $*' $@ || (echo "no subcircuit in $@"; rm -f $@; exit 1)
 
-rtl: build/rtl/skavo_seq_cosim.vvp
+rtl: build/rtl/skavo_seq_cosim.vvp build/rtl/macro_seq.vvp
 
 build/rtl/skavo_seq_cosim.vvp: rtl/skavo_seq_cosim.sv rtl/skavo_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/macro_seq.vvp: benches/macro_seq.sv rtl/skavo_seq_cosim.sv rtl/skavo_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 

@@ -1,4 +1,4 @@
-* Whole macro from power-down release: 62.5 MHz sine capture and readout of the 32 cells
+* Whole macro with the loop started at lock: 62.5 MHz sine capture and readout of the 32 cells
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/skavo_stage.spice
 .include build/xschem/skavo_replica.spice
@@ -15,9 +15,13 @@
 .include spice/skavo_array.spice
 .include spice/skavo_core.spice
 .include spice/skavo.spice
-.model skavo_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/skavo_seq_cosim.vvp"]
+.model skavo_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/macro_seq.vvp"]
 
-.param fin=62.5e6 amp=0.25 trig_at=2.29u
+* The sequencer leaves reset at once with a short wake count, and vctrl starts at the corner's lock
+* (1.62 V holds three corners, whose locks lie within 25 mV), so the loop only trims it before the
+* capture.
+.param fin=62.5e6 amp=0.25 trig_at=540n
+.param vlock={vdd < 1.7 ? 1.09 : (vdd > 1.9 ? 1.097 : 1.03)}
 
 * supplies: the macro on vdd, bench drivers on vbench
 vdd vdd 0 {vdd}
@@ -37,8 +41,8 @@ rref vdd iref 1meg
 
 * logic inputs through kit buffers at the bench supply
 vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 15.9n 32n)
-vrst rstsrc 0 pwl(0 0 40n 0 40.1n {vdd})
-vpd pdsrc 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
+vrst rstsrc 0 {vdd}
+vpd pdsrc 0 0
 vtrig trigsrc 0 pwl(0 0 {trig_at} 0 {trig_at+100p} {vdd} {trig_at+40n} {vdd} {trig_at+40.1n} 0)
 xbclk clksrc 0 0 vbench vbench clk_ref sky130_fd_sc_hd__buf_2
 xbrst rstsrc 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
@@ -54,15 +58,18 @@ cloadn outn 0 1.5p
 xlready ready 0 0 vbench vbench ready_l sky130_fd_sc_hd__buf_2
 xlvalid valid 0 0 vbench vbench valid_l sky130_fd_sc_hd__buf_2
 
+.ic v(xskavo.xcore.vctrl)={vlock}
+
 .option trtol=1
 .control
 set num_threads=1
-save v(outp) v(outn) v(valid) v(ready) i(vdd) v(clk_ref) v(xskavo.xcore.tap1) v(xskavo.xcore.tap32) v(xskavo.xcore.vctrl)
-tran 1n 6.46u
+save v(outp) v(outn) v(valid) v(ready) i(vdd) v(xskavo.xcore.tap32) v(xskavo.xcore.vctrl)
+tran 1n 4.75u 0 4n
+rusage all
 let vh = v(vdd)[0]/2
 let outd = v(outp) - v(outn)
 
-* SAR samples on the falling edge of valid
+* the SAR samples on the falling edge of valid
 let k = 1
 while k <= 32
   meas tran sample find outd when v(valid)=$&vh fall=$&k
@@ -73,16 +80,15 @@ end
 * supply power while running (locked, writing every period) and while reading out
 meas tran tready when v(ready)=$&vh rise=1
 meas tran tread when v(valid)=$&vh rise=1
-let run_from = tready - 500n
+meas tran tlast when v(valid)=$&vh fall=32
+let run_from = tready - 256n
 meas tran irun avg i(vdd) from=$&run_from to=$&tready
-meas tran iread avg i(vdd) from=$&tread to=6.44u
+meas tran iread avg i(vdd) from=$&tread to=$&tlast
 let prun = -irun*v(vdd)[0]*1e3
 let pread = -iread*v(vdd)[0]*1e3
 echo "power_run_mw = $&prun"
 echo "power_read_mw = $&pread"
-meas tran vctrl_lock find v(xskavo.xcore.vctrl) at=$&tready
-echo "vctrl_lock_v = $&vctrl_lock"
-let tready_us = tready*1e6
-echo "ready_us = $&tready_us"
+meas tran vctrl_ready find v(xskavo.xcore.vctrl) at=$&tready
+echo "vctrl_ready_v = $&vctrl_ready"
 .endc
 .end

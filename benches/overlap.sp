@@ -32,27 +32,29 @@ cwxn xn 0 150f
 cwop op 0 200f
 cwon on 0 200f
 
-* cell written at 5 ns, then the dummy
-vwrin wrin 0 pulse(0 {vdd} 5n 100p 100p 3n 1u)
+* cell written at 36 ns, once every flop has been clocked, then the dummy
+vwrin wrin 0 pulse(0 {vdd} 36n 100p 100p 3n 1u)
 xwr wrin 0 0 vdd vdd wr sky130_fd_sc_hd__buf_2
 xcell wr inp inn vcm read1 read1b xp xn op on vdd 0 skavo_cell
 xdummy rst rstb short shortb vcm xp xn op on vdd 0 skavo_dummy
 
-* sequencer flops: reset from 48 ns, cell 1 read from 80 to 176 ns, reset again
+* sequencer flops: reset from 48 ns, cell 1 selected from the falling edge at 64 ns to the one at
+* 192 ns, as the index changes in the middle of each reset period, reset again from 176 ns
 * Two driver copies run on clocks that differ by the skew; the reset comes from one and the
 * select from the other, so the skew moves the select edges against the drivers' own timing.
 vclka clkas 0 pulse(0 {vdd} 16n 100p 100p 16n 32n)
 vclkb clkbs 0 pulse(0 {vdd} {16n+skew*1n} 100p 100p 16n 32n)
 xclka clkas 0 0 vdd vdd clka sky130_fd_sc_hd__buf_2
 xclkb clkbs 0 0 vdd vdd clkb sky130_fd_sc_hd__buf_2
+xclkbn clkb 0 0 vdd vdd clkb_n sky130_fd_sc_hd__inv_1
 vdr drs 0 pwl(0 0 20n 0 20.1n {vdd} 52n {vdd} 52.1n 0 148n 0 148.1n {vdd})
-vds ds 0 pwl(0 0 52n 0 52.1n {vdd} 148n {vdd} 148.1n 0)
+vds ds 0 pwl(0 0 56n 0 56.1n {vdd} 184n {vdd} 184.1n 0)
 xbr drs 0 0 vdd vdd dr sky130_fd_sc_hd__buf_2
 xbs ds 0 0 vdd vdd dsel sky130_fd_sc_hd__buf_2
 xfra clka dr 0 0 vdd vdd resa sky130_fd_sc_hd__dfxtp_1
-xfsa clka dsel 0 0 vdd vdd sela sky130_fd_sc_hd__dfxtp_1
+xfsa clkb_n dsel 0 0 vdd vdd sela sky130_fd_sc_hd__dfxtp_1
 xfrb clkb dr 0 0 vdd vdd resb sky130_fd_sc_hd__dfxtp_1
-xfsb clkb dsel 0 0 vdd vdd selb sky130_fd_sc_hd__dfxtp_1
+xfsb clkb_n dsel 0 0 vdd vdd selb sky130_fd_sc_hd__dfxtp_1
 xda vdd 0 resa sela 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rst rstb short shortb
 + dar1 dar1b dar2 dar2b dar3 dar3b dar4 dar4b dar5 dar5b dar6 dar6b dar7 dar7b dar8 dar8b
 + dar9 dar9b dar10 dar10b dar11 dar11b dar12 dar12b dar13 dar13b dar14 dar14b dar15 dar15b dar16 dar16b
@@ -77,12 +79,12 @@ while k < 3
   let value = skews[k]
   alterparam skew = $&value
   reset
-  tran 0.05n 185n 0 0.2n
+  tran 0.05n 230n 0 0.2n
   let vin = 0
   let vout = 0
   let din = v(inp) - v(inn)
   let dout = v(op) - v(on)
-  meas tran vin find din at=8n
+  meas tran vin find din at=38n
   meas tran vout find dout at=175n
   let gain = vout/vin
   echo "read gain at skew $&const.value ns: $&gain"

@@ -2,8 +2,10 @@
 // After power-down or reset it releases the parked control node, runs the delay-locked line and raises
 // ready WAKE_PERIODS reference periods later. A synchronized trigger sampled while ready stops the
 // launcher, holds the detector and reads the 32 cells out, each with one reset and three amplify
-// periods, then the line resumes and ready returns RESUME_PERIODS later. The state is decoded from the
-// output flops and one 7-bit counter, to keep the flip-flops (and the power-down leakage) few.
+// periods, then the line resumes and ready returns RESUME_PERIODS later. The amplifier stays in reset
+// whenever it is not reading, and the select drivers take their timing from amp_reset, so the selects
+// here only name the cell. The state is decoded from the output flops and one 7-bit counter, to keep
+// the flip-flops (and the power-down leakage) few.
 `timescale 1ns / 1ps
 
 module skavo_seq #(
@@ -34,7 +36,7 @@ module skavo_seq #(
 
   logic       park_meta;
   logic       trigger_meta, trigger_sync;
-  logic       enable;
+  logic       readout, window;
   logic [6:0] count;
 
   // reset synchronizer: sets at once, releases on the second edge
@@ -49,8 +51,7 @@ module skavo_seq #(
     {trigger_sync, trigger_meta} <= {trigger_meta, trigger};
 
   // states, decoded from the output flops
-  wire reading  = amp_reset | enable;
-  wire starting = hold & ~reading;
+  wire starting = hold & ~readout;
   wire stopping = ~run & ~hold;
   wire last     = &count;
 
@@ -61,13 +62,14 @@ module skavo_seq #(
       hold      <= 1'b1;
       ready     <= 1'b0;
       amp_reset <= 1'b0;
-      enable    <= 1'b0;
+      readout   <= 1'b0;
       valid     <= 1'b0;
       count     <= '0;
     end else if (starting) begin
-      run   <= 1'b1;
-      hold  <= 1'b0;
-      count <= WAKE_START;
+      run       <= 1'b1;
+      hold      <= 1'b0;
+      amp_reset <= 1'b1;
+      count     <= WAKE_START;
     end else if (ready) begin
       if (trigger_sync) begin
         run   <= 1'b0;
@@ -77,28 +79,25 @@ module skavo_seq #(
       if (last) ready <= 1'b1;
       else      count <= count + 1'b1;
     end else if (stopping) begin
-      // This edge has no launch, so the last pulse's stage-32 edge has no partner.
-      hold      <= 1'b1;
-      amp_reset <= 1'b1;
-      count     <= '0;
+      // This edge has no launch, so the last pulse's stage-32 edge has no partner. The amplifier is
+      // already in reset, so nothing switches at the array while cells 31 and 32 sample.
+      hold    <= 1'b1;
+      readout <= 1'b1;
+      count   <= '0;
     end else begin
       // phase 0 resets the amplifier, phases 1 to 3 amplify, valid marks phase 3
       count <= count + 1'b1;
       case (count[1:0])
-        2'd0: begin
-          amp_reset <= 1'b0;
-          enable    <= 1'b1;
-        end
+        2'd0: amp_reset <= 1'b0;
         2'd2: valid <= 1'b1;
         2'd3: begin
-          valid  <= 1'b0;
-          enable <= 1'b0;
+          valid     <= 1'b0;
+          amp_reset <= 1'b1;
           if (last) begin
-            run   <= 1'b1;
-            hold  <= 1'b0;
-            count <= RESUME_START;
-          end else begin
-            amp_reset <= 1'b1;
+            run     <= 1'b1;
+            hold    <= 1'b0;
+            readout <= 1'b0;
+            count   <= RESUME_START;
           end
         end
         default: ;
@@ -106,13 +105,16 @@ module skavo_seq #(
     end
   end
 
-  // The index is loaded on the falling edge, half a period after the enable fell and half a period
-  // before it rises again, so the decoder's inputs never move while a select is enabled. It has no
-  // reset for the same reason: in reset it clears at the next falling edge, after the enable.
-  always_ff @(negedge clk_ref)
-    cell_index <= reading ? count[6:2] : '0;
+  // The index and its window are loaded on the falling edge in the middle of each reset period. The
+  // drivers turn the selects off 3 to 8 ns after amp_reset rises and on again after it falls, so a
+  // decoder glitch while the index moves never reaches a cell, and the select of the cell just read
+  // outlasts valid. Neither has a reset: in reset they clear at the next falling edge.
+  always_ff @(negedge clk_ref) begin
+    cell_index <= readout ? count[6:2] : '0;
+    window     <= readout;
+  end
 
   always_comb
-    cell_select = enable ? 32'd1 << cell_index : '0;
+    cell_select = window ? 32'd1 << cell_index : '0;
 
 endmodule

@@ -7,30 +7,34 @@
 + read17 read17b read18 read18b read19 read19b read20 read20b read21 read21b read22 read22b read23 read23b read24 read24b
 + read25 read25b read26 read26b read27 read27b read28 read28b read29 read29b read30 read30b read31 read31b read32 read32b
 
-* input buffer
-xinbuf amp_reset vss vss vdd vdd reset_b sky130_fd_sc_hd__inv_1
-xinbuf2 reset_b vss vss vdd vdd reset_in sky130_fd_sc_hd__inv_1
+* reset delay
+* One RC ramp stands in for a chain of delay gates: each edge costs a single slow node, and the
+* select still falls 3 to 8 ns after the reference edge, after the SAR has sampled.
+xinv amp_reset vss vss vdd vdd reset_b sky130_fd_sc_hd__inv_1
+xrdelay reset_b reset_ramp vss sky130_fd_pr__res_high_po W=0.35 L=14 mult=1
+xcdelay reset_ramp vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xearly reset_ramp vss vss vdd vdd early sky130_fd_sc_hd__inv_1
 
-* two-phase non-overlap: the select enable and the reset enable never overlap
-* Each side waits for the other to have been off for four delay gates, at least 1.4 ns at ff_hot.
-xnor_sel reset_in rst_late vss vss vdd vdd sel_enable sky130_fd_sc_hd__nor2_1
-xnor_rst reset_b sel_late vss vss vdd vdd rst_enable sky130_fd_sc_hd__nor2_1
-xds1 sel_enable vss vss vdd vdd sel_d1 sky130_fd_sc_hd__dlygate4sd3_1
-xds2 sel_d1 vss vss vdd vdd sel_d2 sky130_fd_sc_hd__dlygate4sd3_1
-xds3 sel_d2 vss vss vdd vdd sel_d3 sky130_fd_sc_hd__dlygate4sd3_1
-xds4 sel_d3 vss vss vdd vdd sel_late sky130_fd_sc_hd__dlygate4sd3_1
-xdr1 rst_enable vss vss vdd vdd rst_d1 sky130_fd_sc_hd__dlygate4sd3_1
-xdr2 rst_d1 vss vss vdd vdd rst_d2 sky130_fd_sc_hd__dlygate4sd3_1
-xdr3 rst_d2 vss vss vdd vdd rst_d3 sky130_fd_sc_hd__dlygate4sd3_1
-xdr4 rst_d3 vss vss vdd vdd rst_late sky130_fd_sc_hd__dlygate4sd3_1
-xdr5 rst_late vss vss vdd vdd rst_d5 sky130_fd_sc_hd__dlygate4sd3_1
-xdr6 rst_d5 vss vss vdd vdd rst_later sky130_fd_sc_hd__dlygate4sd3_1
+* non-overlap
+* The select enable waits for both early and late to fall, the reset for both to rise, so each
+* side is off for one late delay (about 1.8 ns, over 1 ns at ff_hot) before the other turns on.
+xrlate early late_ramp vss sky130_fd_pr__res_high_po W=0.35 L=26 mult=1
+xclate late_ramp vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1
+xlateb late_ramp vss vss vdd vdd late_b sky130_fd_sc_hd__inv_1
+xlate late_b vss vss vdd vdd late sky130_fd_sc_hd__inv_1
+xnor_sel early late vss vss vdd vdd sel_enable sky130_fd_sc_hd__nor2_1
 
-* reset period: output short and bus tie first, then the dummy cell
-xshort rst_late rst_enable vss vss vdd vdd short_in sky130_fd_sc_hd__and2b_1
+* output short and bus tie, then the dummy cell after a short gap
+xrshort late short_ramp vss sky130_fd_pr__res_high_po W=0.35 L=26 mult=1
+xcshort short_ramp vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1
+xshortend short_ramp vss vss vdd vdd short_end_b sky130_fd_sc_hd__inv_1
+xshort late short_end_b vss vss vdd vdd short_in sky130_fd_sc_hd__and2_1
 xshortb short_in vss vss vdd vdd shortb sky130_fd_sc_hd__inv_4
 xshortd shortb vss vss vdd vdd short sky130_fd_sc_hd__inv_4
-xrst rst_enable rst_later vss vss vdd vdd rst_in sky130_fd_sc_hd__and2_1
+xrgap short_end_b gap_ramp vss sky130_fd_pr__res_high_po W=0.35 L=20 mult=1
+xcgap gap_ramp vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+xgap gap_ramp vss vss vdd vdd dummy_on sky130_fd_sc_hd__inv_1
+xrst early dummy_on vss vss vdd vdd rst_in sky130_fd_sc_hd__and2_1
 xrstb rst_in vss vss vdd vdd rstb sky130_fd_sc_hd__inv_4
 xrstd rstb vss vss vdd vdd rst sky130_fd_sc_hd__inv_4
 
