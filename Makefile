@@ -8,11 +8,11 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS  := $(wildcard signoff/*.toml)
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all build netlists rtl synth pytest signoff test typ long mc layout pex model clean
+.PHONY: all build netlists rtl synth views pytest signoff test typ mc layout pex model clean
 
 all: build
 
-build: netlists rtl synth
+build: netlists rtl synth views
 
 netlists: $(NETLISTS)
 
@@ -33,6 +33,14 @@ build/rtl/macro_seq.vvp: benches/macro_seq.sv rtl/skavo_seq_cosim.sv rtl/skavo_s
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+# the loop bench measures the amplifier leaf itself, with its common-mode gates broken out
+views: build/bench/skavo_amp_cmopen.spice
+
+build/bench/skavo_amp_cmopen.spice: build/xschem/skavo_amp.spice tools/loop_view.py
+	@mkdir -p build/bench
+	$(PYTHON) tools/loop_view.py $< skavo_amp skavo_amp_cmopen -o $@ \
+	  --break cm1:cm1x:XM3,XM4 --break cm2p:cm2x:XM7B,XM8B
+
 synth: build/synth/skavo_seq.json
 
 build/synth/skavo_seq.json: rtl/skavo_seq.sv flow/synth.tcl
@@ -50,17 +58,15 @@ signoff: build
 test: build pytest signoff
 
 typ: build
-	signoff sim benches/long.toml macro --corner tt
-	@echo "make typ: the pulse capture and the plot of both captures are not built yet."; exit 1
+	signoff sim signoff/skavo.toml macro --corner tt
+	@echo "make typ: the run from power-down release with the full wake count, the pulse capture and the plot of both captures are not built yet."; exit 1
 
-# runs too long for CI
-long: build
-	signoff sim benches/long.toml macro --corner tt
-	signoff sim benches/long.toml intervals --corner tt --samples 40
-	signoff sim benches/long.toml readback --corner tt --samples 5
+# the mismatch rows of the line and the array, at their corners and samples, for use while designing
+mc: build
+	signoff sim signoff/skavo.toml intervals readback
 
-mc layout pex:
-	@echo "make $@: not built yet. It needs the Magic script of the array and read bus (layout/) and the mismatch runs of the line and array at each corner."; exit 1
+layout pex:
+	@echo "make $@: not built yet. It needs the Magic script of the array and read bus (layout/)."; exit 1
 
 model:
 	@echo "make model: not built yet. It needs the Python model of errors and noise (model/) and its fit to the block runs."; exit 1
