@@ -27,70 +27,70 @@ vpark parksrc 0 0
 xbpark parksrc 0 0 vbench vbench park sky130_fd_sc_hd__buf_2
 
 * write pulses at the last stage's width, 1 ns apart as at lock; every tap starts high, so the
-* operating point writes the opposite level first
-vtap1 tapsrc1 0 pwl(0 {vdd} {ta-30n+1n} {vdd} {ta-29.8n+1n} 0 {ta+1n-width} 0 {ta+1n-width+0.2n} {vdd} {ta+1n} {vdd} {ta+1n+0.2n} 0 {tb+1n-width} 0 {tb+1n-width+0.2n} {vdd} {tb+1n} {vdd} {tb+1n+0.2n} 0)
+* operating point writes the opposite level first, and all 32 close together, which costs one edge
+vtap1 tapsrc1 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+1n-width} 0 {ta+1n-width+0.2n} {vdd} {ta+1n} {vdd} {ta+1n+0.2n} 0 {tb+1n-width} 0 {tb+1n-width+0.2n} {vdd} {tb+1n} {vdd} {tb+1n+0.2n} 0)
 xbtap1 tapsrc1 0 0 vbench vbench tap1 sky130_fd_sc_hd__buf_1
-vtap2 tapsrc2 0 pwl(0 {vdd} {ta-30n+2n} {vdd} {ta-29.8n+2n} 0 {ta+2n-width} 0 {ta+2n-width+0.2n} {vdd} {ta+2n} {vdd} {ta+2n+0.2n} 0 {tb+2n-width} 0 {tb+2n-width+0.2n} {vdd} {tb+2n} {vdd} {tb+2n+0.2n} 0)
+vtap2 tapsrc2 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+2n-width} 0 {ta+2n-width+0.2n} {vdd} {ta+2n} {vdd} {ta+2n+0.2n} 0 {tb+2n-width} 0 {tb+2n-width+0.2n} {vdd} {tb+2n} {vdd} {tb+2n+0.2n} 0)
 xbtap2 tapsrc2 0 0 vbench vbench tap2 sky130_fd_sc_hd__buf_1
-vtap3 tapsrc3 0 pwl(0 {vdd} {ta-30n+3n} {vdd} {ta-29.8n+3n} 0 {ta+3n-width} 0 {ta+3n-width+0.2n} {vdd} {ta+3n} {vdd} {ta+3n+0.2n} 0 {tb+3n-width} 0 {tb+3n-width+0.2n} {vdd} {tb+3n} {vdd} {tb+3n+0.2n} 0)
+vtap3 tapsrc3 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+3n-width} 0 {ta+3n-width+0.2n} {vdd} {ta+3n} {vdd} {ta+3n+0.2n} 0 {tb+3n-width} 0 {tb+3n-width+0.2n} {vdd} {tb+3n} {vdd} {tb+3n+0.2n} 0)
 xbtap3 tapsrc3 0 0 vbench vbench tap3 sky130_fd_sc_hd__buf_1
-vtap4 tapsrc4 0 pwl(0 {vdd} {ta-30n+4n} {vdd} {ta-29.8n+4n} 0 {ta+4n-width} 0 {ta+4n-width+0.2n} {vdd} {ta+4n} {vdd} {ta+4n+0.2n} 0 {tb+4n-width} 0 {tb+4n-width+0.2n} {vdd} {tb+4n} {vdd} {tb+4n+0.2n} 0)
+vtap4 tapsrc4 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+4n-width} 0 {ta+4n-width+0.2n} {vdd} {ta+4n} {vdd} {ta+4n+0.2n} 0 {tb+4n-width} 0 {tb+4n-width+0.2n} {vdd} {tb+4n} {vdd} {tb+4n+0.2n} 0)
 xbtap4 tapsrc4 0 0 vbench vbench tap4 sky130_fd_sc_hd__buf_1
-vtap5 tapsrc5 0 pwl(0 {vdd} {ta-30n+5n} {vdd} {ta-29.8n+5n} 0 {ta+5n-width} 0 {ta+5n-width+0.2n} {vdd} {ta+5n} {vdd} {ta+5n+0.2n} 0 {tb+5n-width} 0 {tb+5n-width+0.2n} {vdd} {tb+5n} {vdd} {tb+5n+0.2n} 0)
+vtap5 tapsrc5 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+5n-width} 0 {ta+5n-width+0.2n} {vdd} {ta+5n} {vdd} {ta+5n+0.2n} 0 {tb+5n-width} 0 {tb+5n-width+0.2n} {vdd} {tb+5n} {vdd} {tb+5n+0.2n} 0)
 xbtap5 tapsrc5 0 0 vbench vbench tap5 sky130_fd_sc_hd__buf_1
-vtap6 tapsrc6 0 pwl(0 {vdd} {ta-30n+6n} {vdd} {ta-29.8n+6n} 0 {ta+6n-width} 0 {ta+6n-width+0.2n} {vdd} {ta+6n} {vdd} {ta+6n+0.2n} 0 {tb+6n-width} 0 {tb+6n-width+0.2n} {vdd} {tb+6n} {vdd} {tb+6n+0.2n} 0)
+vtap6 tapsrc6 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+6n-width} 0 {ta+6n-width+0.2n} {vdd} {ta+6n} {vdd} {ta+6n+0.2n} 0 {tb+6n-width} 0 {tb+6n-width+0.2n} {vdd} {tb+6n} {vdd} {tb+6n+0.2n} 0)
 xbtap6 tapsrc6 0 0 vbench vbench tap6 sky130_fd_sc_hd__buf_1
-vtap7 tapsrc7 0 pwl(0 {vdd} {ta-30n+7n} {vdd} {ta-29.8n+7n} 0 {ta+7n-width} 0 {ta+7n-width+0.2n} {vdd} {ta+7n} {vdd} {ta+7n+0.2n} 0 {tb+7n-width} 0 {tb+7n-width+0.2n} {vdd} {tb+7n} {vdd} {tb+7n+0.2n} 0)
+vtap7 tapsrc7 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+7n-width} 0 {ta+7n-width+0.2n} {vdd} {ta+7n} {vdd} {ta+7n+0.2n} 0 {tb+7n-width} 0 {tb+7n-width+0.2n} {vdd} {tb+7n} {vdd} {tb+7n+0.2n} 0)
 xbtap7 tapsrc7 0 0 vbench vbench tap7 sky130_fd_sc_hd__buf_1
-vtap8 tapsrc8 0 pwl(0 {vdd} {ta-30n+8n} {vdd} {ta-29.8n+8n} 0 {ta+8n-width} 0 {ta+8n-width+0.2n} {vdd} {ta+8n} {vdd} {ta+8n+0.2n} 0 {tb+8n-width} 0 {tb+8n-width+0.2n} {vdd} {tb+8n} {vdd} {tb+8n+0.2n} 0)
+vtap8 tapsrc8 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+8n-width} 0 {ta+8n-width+0.2n} {vdd} {ta+8n} {vdd} {ta+8n+0.2n} 0 {tb+8n-width} 0 {tb+8n-width+0.2n} {vdd} {tb+8n} {vdd} {tb+8n+0.2n} 0)
 xbtap8 tapsrc8 0 0 vbench vbench tap8 sky130_fd_sc_hd__buf_1
-vtap9 tapsrc9 0 pwl(0 {vdd} {ta-30n+9n} {vdd} {ta-29.8n+9n} 0 {ta+9n-width} 0 {ta+9n-width+0.2n} {vdd} {ta+9n} {vdd} {ta+9n+0.2n} 0 {tb+9n-width} 0 {tb+9n-width+0.2n} {vdd} {tb+9n} {vdd} {tb+9n+0.2n} 0)
+vtap9 tapsrc9 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+9n-width} 0 {ta+9n-width+0.2n} {vdd} {ta+9n} {vdd} {ta+9n+0.2n} 0 {tb+9n-width} 0 {tb+9n-width+0.2n} {vdd} {tb+9n} {vdd} {tb+9n+0.2n} 0)
 xbtap9 tapsrc9 0 0 vbench vbench tap9 sky130_fd_sc_hd__buf_1
-vtap10 tapsrc10 0 pwl(0 {vdd} {ta-30n+10n} {vdd} {ta-29.8n+10n} 0 {ta+10n-width} 0 {ta+10n-width+0.2n} {vdd} {ta+10n} {vdd} {ta+10n+0.2n} 0 {tb+10n-width} 0 {tb+10n-width+0.2n} {vdd} {tb+10n} {vdd} {tb+10n+0.2n} 0)
+vtap10 tapsrc10 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+10n-width} 0 {ta+10n-width+0.2n} {vdd} {ta+10n} {vdd} {ta+10n+0.2n} 0 {tb+10n-width} 0 {tb+10n-width+0.2n} {vdd} {tb+10n} {vdd} {tb+10n+0.2n} 0)
 xbtap10 tapsrc10 0 0 vbench vbench tap10 sky130_fd_sc_hd__buf_1
-vtap11 tapsrc11 0 pwl(0 {vdd} {ta-30n+11n} {vdd} {ta-29.8n+11n} 0 {ta+11n-width} 0 {ta+11n-width+0.2n} {vdd} {ta+11n} {vdd} {ta+11n+0.2n} 0 {tb+11n-width} 0 {tb+11n-width+0.2n} {vdd} {tb+11n} {vdd} {tb+11n+0.2n} 0)
+vtap11 tapsrc11 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+11n-width} 0 {ta+11n-width+0.2n} {vdd} {ta+11n} {vdd} {ta+11n+0.2n} 0 {tb+11n-width} 0 {tb+11n-width+0.2n} {vdd} {tb+11n} {vdd} {tb+11n+0.2n} 0)
 xbtap11 tapsrc11 0 0 vbench vbench tap11 sky130_fd_sc_hd__buf_1
-vtap12 tapsrc12 0 pwl(0 {vdd} {ta-30n+12n} {vdd} {ta-29.8n+12n} 0 {ta+12n-width} 0 {ta+12n-width+0.2n} {vdd} {ta+12n} {vdd} {ta+12n+0.2n} 0 {tb+12n-width} 0 {tb+12n-width+0.2n} {vdd} {tb+12n} {vdd} {tb+12n+0.2n} 0)
+vtap12 tapsrc12 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+12n-width} 0 {ta+12n-width+0.2n} {vdd} {ta+12n} {vdd} {ta+12n+0.2n} 0 {tb+12n-width} 0 {tb+12n-width+0.2n} {vdd} {tb+12n} {vdd} {tb+12n+0.2n} 0)
 xbtap12 tapsrc12 0 0 vbench vbench tap12 sky130_fd_sc_hd__buf_1
-vtap13 tapsrc13 0 pwl(0 {vdd} {ta-30n+13n} {vdd} {ta-29.8n+13n} 0 {ta+13n-width} 0 {ta+13n-width+0.2n} {vdd} {ta+13n} {vdd} {ta+13n+0.2n} 0 {tb+13n-width} 0 {tb+13n-width+0.2n} {vdd} {tb+13n} {vdd} {tb+13n+0.2n} 0)
+vtap13 tapsrc13 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+13n-width} 0 {ta+13n-width+0.2n} {vdd} {ta+13n} {vdd} {ta+13n+0.2n} 0 {tb+13n-width} 0 {tb+13n-width+0.2n} {vdd} {tb+13n} {vdd} {tb+13n+0.2n} 0)
 xbtap13 tapsrc13 0 0 vbench vbench tap13 sky130_fd_sc_hd__buf_1
-vtap14 tapsrc14 0 pwl(0 {vdd} {ta-30n+14n} {vdd} {ta-29.8n+14n} 0 {ta+14n-width} 0 {ta+14n-width+0.2n} {vdd} {ta+14n} {vdd} {ta+14n+0.2n} 0 {tb+14n-width} 0 {tb+14n-width+0.2n} {vdd} {tb+14n} {vdd} {tb+14n+0.2n} 0)
+vtap14 tapsrc14 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+14n-width} 0 {ta+14n-width+0.2n} {vdd} {ta+14n} {vdd} {ta+14n+0.2n} 0 {tb+14n-width} 0 {tb+14n-width+0.2n} {vdd} {tb+14n} {vdd} {tb+14n+0.2n} 0)
 xbtap14 tapsrc14 0 0 vbench vbench tap14 sky130_fd_sc_hd__buf_1
-vtap15 tapsrc15 0 pwl(0 {vdd} {ta-30n+15n} {vdd} {ta-29.8n+15n} 0 {ta+15n-width} 0 {ta+15n-width+0.2n} {vdd} {ta+15n} {vdd} {ta+15n+0.2n} 0 {tb+15n-width} 0 {tb+15n-width+0.2n} {vdd} {tb+15n} {vdd} {tb+15n+0.2n} 0)
+vtap15 tapsrc15 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+15n-width} 0 {ta+15n-width+0.2n} {vdd} {ta+15n} {vdd} {ta+15n+0.2n} 0 {tb+15n-width} 0 {tb+15n-width+0.2n} {vdd} {tb+15n} {vdd} {tb+15n+0.2n} 0)
 xbtap15 tapsrc15 0 0 vbench vbench tap15 sky130_fd_sc_hd__buf_1
-vtap16 tapsrc16 0 pwl(0 {vdd} {ta-30n+16n} {vdd} {ta-29.8n+16n} 0 {ta+16n-width} 0 {ta+16n-width+0.2n} {vdd} {ta+16n} {vdd} {ta+16n+0.2n} 0 {tb+16n-width} 0 {tb+16n-width+0.2n} {vdd} {tb+16n} {vdd} {tb+16n+0.2n} 0)
+vtap16 tapsrc16 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+16n-width} 0 {ta+16n-width+0.2n} {vdd} {ta+16n} {vdd} {ta+16n+0.2n} 0 {tb+16n-width} 0 {tb+16n-width+0.2n} {vdd} {tb+16n} {vdd} {tb+16n+0.2n} 0)
 xbtap16 tapsrc16 0 0 vbench vbench tap16 sky130_fd_sc_hd__buf_1
-vtap17 tapsrc17 0 pwl(0 {vdd} {ta-30n+17n} {vdd} {ta-29.8n+17n} 0 {ta+17n-width} 0 {ta+17n-width+0.2n} {vdd} {ta+17n} {vdd} {ta+17n+0.2n} 0 {tb+17n-width} 0 {tb+17n-width+0.2n} {vdd} {tb+17n} {vdd} {tb+17n+0.2n} 0)
+vtap17 tapsrc17 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+17n-width} 0 {ta+17n-width+0.2n} {vdd} {ta+17n} {vdd} {ta+17n+0.2n} 0 {tb+17n-width} 0 {tb+17n-width+0.2n} {vdd} {tb+17n} {vdd} {tb+17n+0.2n} 0)
 xbtap17 tapsrc17 0 0 vbench vbench tap17 sky130_fd_sc_hd__buf_1
-vtap18 tapsrc18 0 pwl(0 {vdd} {ta-30n+18n} {vdd} {ta-29.8n+18n} 0 {ta+18n-width} 0 {ta+18n-width+0.2n} {vdd} {ta+18n} {vdd} {ta+18n+0.2n} 0 {tb+18n-width} 0 {tb+18n-width+0.2n} {vdd} {tb+18n} {vdd} {tb+18n+0.2n} 0)
+vtap18 tapsrc18 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+18n-width} 0 {ta+18n-width+0.2n} {vdd} {ta+18n} {vdd} {ta+18n+0.2n} 0 {tb+18n-width} 0 {tb+18n-width+0.2n} {vdd} {tb+18n} {vdd} {tb+18n+0.2n} 0)
 xbtap18 tapsrc18 0 0 vbench vbench tap18 sky130_fd_sc_hd__buf_1
-vtap19 tapsrc19 0 pwl(0 {vdd} {ta-30n+19n} {vdd} {ta-29.8n+19n} 0 {ta+19n-width} 0 {ta+19n-width+0.2n} {vdd} {ta+19n} {vdd} {ta+19n+0.2n} 0 {tb+19n-width} 0 {tb+19n-width+0.2n} {vdd} {tb+19n} {vdd} {tb+19n+0.2n} 0)
+vtap19 tapsrc19 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+19n-width} 0 {ta+19n-width+0.2n} {vdd} {ta+19n} {vdd} {ta+19n+0.2n} 0 {tb+19n-width} 0 {tb+19n-width+0.2n} {vdd} {tb+19n} {vdd} {tb+19n+0.2n} 0)
 xbtap19 tapsrc19 0 0 vbench vbench tap19 sky130_fd_sc_hd__buf_1
-vtap20 tapsrc20 0 pwl(0 {vdd} {ta-30n+20n} {vdd} {ta-29.8n+20n} 0 {ta+20n-width} 0 {ta+20n-width+0.2n} {vdd} {ta+20n} {vdd} {ta+20n+0.2n} 0 {tb+20n-width} 0 {tb+20n-width+0.2n} {vdd} {tb+20n} {vdd} {tb+20n+0.2n} 0)
+vtap20 tapsrc20 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+20n-width} 0 {ta+20n-width+0.2n} {vdd} {ta+20n} {vdd} {ta+20n+0.2n} 0 {tb+20n-width} 0 {tb+20n-width+0.2n} {vdd} {tb+20n} {vdd} {tb+20n+0.2n} 0)
 xbtap20 tapsrc20 0 0 vbench vbench tap20 sky130_fd_sc_hd__buf_1
-vtap21 tapsrc21 0 pwl(0 {vdd} {ta-30n+21n} {vdd} {ta-29.8n+21n} 0 {ta+21n-width} 0 {ta+21n-width+0.2n} {vdd} {ta+21n} {vdd} {ta+21n+0.2n} 0 {tb+21n-width} 0 {tb+21n-width+0.2n} {vdd} {tb+21n} {vdd} {tb+21n+0.2n} 0)
+vtap21 tapsrc21 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+21n-width} 0 {ta+21n-width+0.2n} {vdd} {ta+21n} {vdd} {ta+21n+0.2n} 0 {tb+21n-width} 0 {tb+21n-width+0.2n} {vdd} {tb+21n} {vdd} {tb+21n+0.2n} 0)
 xbtap21 tapsrc21 0 0 vbench vbench tap21 sky130_fd_sc_hd__buf_1
-vtap22 tapsrc22 0 pwl(0 {vdd} {ta-30n+22n} {vdd} {ta-29.8n+22n} 0 {ta+22n-width} 0 {ta+22n-width+0.2n} {vdd} {ta+22n} {vdd} {ta+22n+0.2n} 0 {tb+22n-width} 0 {tb+22n-width+0.2n} {vdd} {tb+22n} {vdd} {tb+22n+0.2n} 0)
+vtap22 tapsrc22 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+22n-width} 0 {ta+22n-width+0.2n} {vdd} {ta+22n} {vdd} {ta+22n+0.2n} 0 {tb+22n-width} 0 {tb+22n-width+0.2n} {vdd} {tb+22n} {vdd} {tb+22n+0.2n} 0)
 xbtap22 tapsrc22 0 0 vbench vbench tap22 sky130_fd_sc_hd__buf_1
-vtap23 tapsrc23 0 pwl(0 {vdd} {ta-30n+23n} {vdd} {ta-29.8n+23n} 0 {ta+23n-width} 0 {ta+23n-width+0.2n} {vdd} {ta+23n} {vdd} {ta+23n+0.2n} 0 {tb+23n-width} 0 {tb+23n-width+0.2n} {vdd} {tb+23n} {vdd} {tb+23n+0.2n} 0)
+vtap23 tapsrc23 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+23n-width} 0 {ta+23n-width+0.2n} {vdd} {ta+23n} {vdd} {ta+23n+0.2n} 0 {tb+23n-width} 0 {tb+23n-width+0.2n} {vdd} {tb+23n} {vdd} {tb+23n+0.2n} 0)
 xbtap23 tapsrc23 0 0 vbench vbench tap23 sky130_fd_sc_hd__buf_1
-vtap24 tapsrc24 0 pwl(0 {vdd} {ta-30n+24n} {vdd} {ta-29.8n+24n} 0 {ta+24n-width} 0 {ta+24n-width+0.2n} {vdd} {ta+24n} {vdd} {ta+24n+0.2n} 0 {tb+24n-width} 0 {tb+24n-width+0.2n} {vdd} {tb+24n} {vdd} {tb+24n+0.2n} 0)
+vtap24 tapsrc24 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+24n-width} 0 {ta+24n-width+0.2n} {vdd} {ta+24n} {vdd} {ta+24n+0.2n} 0 {tb+24n-width} 0 {tb+24n-width+0.2n} {vdd} {tb+24n} {vdd} {tb+24n+0.2n} 0)
 xbtap24 tapsrc24 0 0 vbench vbench tap24 sky130_fd_sc_hd__buf_1
-vtap25 tapsrc25 0 pwl(0 {vdd} {ta-30n+25n} {vdd} {ta-29.8n+25n} 0 {ta+25n-width} 0 {ta+25n-width+0.2n} {vdd} {ta+25n} {vdd} {ta+25n+0.2n} 0 {tb+25n-width} 0 {tb+25n-width+0.2n} {vdd} {tb+25n} {vdd} {tb+25n+0.2n} 0)
+vtap25 tapsrc25 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+25n-width} 0 {ta+25n-width+0.2n} {vdd} {ta+25n} {vdd} {ta+25n+0.2n} 0 {tb+25n-width} 0 {tb+25n-width+0.2n} {vdd} {tb+25n} {vdd} {tb+25n+0.2n} 0)
 xbtap25 tapsrc25 0 0 vbench vbench tap25 sky130_fd_sc_hd__buf_1
-vtap26 tapsrc26 0 pwl(0 {vdd} {ta-30n+26n} {vdd} {ta-29.8n+26n} 0 {ta+26n-width} 0 {ta+26n-width+0.2n} {vdd} {ta+26n} {vdd} {ta+26n+0.2n} 0 {tb+26n-width} 0 {tb+26n-width+0.2n} {vdd} {tb+26n} {vdd} {tb+26n+0.2n} 0)
+vtap26 tapsrc26 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+26n-width} 0 {ta+26n-width+0.2n} {vdd} {ta+26n} {vdd} {ta+26n+0.2n} 0 {tb+26n-width} 0 {tb+26n-width+0.2n} {vdd} {tb+26n} {vdd} {tb+26n+0.2n} 0)
 xbtap26 tapsrc26 0 0 vbench vbench tap26 sky130_fd_sc_hd__buf_1
-vtap27 tapsrc27 0 pwl(0 {vdd} {ta-30n+27n} {vdd} {ta-29.8n+27n} 0 {ta+27n-width} 0 {ta+27n-width+0.2n} {vdd} {ta+27n} {vdd} {ta+27n+0.2n} 0 {tb+27n-width} 0 {tb+27n-width+0.2n} {vdd} {tb+27n} {vdd} {tb+27n+0.2n} 0)
+vtap27 tapsrc27 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+27n-width} 0 {ta+27n-width+0.2n} {vdd} {ta+27n} {vdd} {ta+27n+0.2n} 0 {tb+27n-width} 0 {tb+27n-width+0.2n} {vdd} {tb+27n} {vdd} {tb+27n+0.2n} 0)
 xbtap27 tapsrc27 0 0 vbench vbench tap27 sky130_fd_sc_hd__buf_1
-vtap28 tapsrc28 0 pwl(0 {vdd} {ta-30n+28n} {vdd} {ta-29.8n+28n} 0 {ta+28n-width} 0 {ta+28n-width+0.2n} {vdd} {ta+28n} {vdd} {ta+28n+0.2n} 0 {tb+28n-width} 0 {tb+28n-width+0.2n} {vdd} {tb+28n} {vdd} {tb+28n+0.2n} 0)
+vtap28 tapsrc28 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+28n-width} 0 {ta+28n-width+0.2n} {vdd} {ta+28n} {vdd} {ta+28n+0.2n} 0 {tb+28n-width} 0 {tb+28n-width+0.2n} {vdd} {tb+28n} {vdd} {tb+28n+0.2n} 0)
 xbtap28 tapsrc28 0 0 vbench vbench tap28 sky130_fd_sc_hd__buf_1
-vtap29 tapsrc29 0 pwl(0 {vdd} {ta-30n+29n} {vdd} {ta-29.8n+29n} 0 {ta+29n-width} 0 {ta+29n-width+0.2n} {vdd} {ta+29n} {vdd} {ta+29n+0.2n} 0 {tb+29n-width} 0 {tb+29n-width+0.2n} {vdd} {tb+29n} {vdd} {tb+29n+0.2n} 0)
+vtap29 tapsrc29 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+29n-width} 0 {ta+29n-width+0.2n} {vdd} {ta+29n} {vdd} {ta+29n+0.2n} 0 {tb+29n-width} 0 {tb+29n-width+0.2n} {vdd} {tb+29n} {vdd} {tb+29n+0.2n} 0)
 xbtap29 tapsrc29 0 0 vbench vbench tap29 sky130_fd_sc_hd__buf_1
-vtap30 tapsrc30 0 pwl(0 {vdd} {ta-30n+30n} {vdd} {ta-29.8n+30n} 0 {ta+30n-width} 0 {ta+30n-width+0.2n} {vdd} {ta+30n} {vdd} {ta+30n+0.2n} 0 {tb+30n-width} 0 {tb+30n-width+0.2n} {vdd} {tb+30n} {vdd} {tb+30n+0.2n} 0)
+vtap30 tapsrc30 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+30n-width} 0 {ta+30n-width+0.2n} {vdd} {ta+30n} {vdd} {ta+30n+0.2n} 0 {tb+30n-width} 0 {tb+30n-width+0.2n} {vdd} {tb+30n} {vdd} {tb+30n+0.2n} 0)
 xbtap30 tapsrc30 0 0 vbench vbench tap30 sky130_fd_sc_hd__buf_1
-vtap31 tapsrc31 0 pwl(0 {vdd} {ta-30n+31n} {vdd} {ta-29.8n+31n} 0 {ta+31n-width} 0 {ta+31n-width+0.2n} {vdd} {ta+31n} {vdd} {ta+31n+0.2n} 0 {tb+31n-width} 0 {tb+31n-width+0.2n} {vdd} {tb+31n} {vdd} {tb+31n+0.2n} 0)
+vtap31 tapsrc31 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+31n-width} 0 {ta+31n-width+0.2n} {vdd} {ta+31n} {vdd} {ta+31n+0.2n} 0 {tb+31n-width} 0 {tb+31n-width+0.2n} {vdd} {tb+31n} {vdd} {tb+31n+0.2n} 0)
 xbtap31 tapsrc31 0 0 vbench vbench tap31 sky130_fd_sc_hd__buf_1
-vtap32 tapsrc32 0 pwl(0 {vdd} {ta-30n+32n} {vdd} {ta-29.8n+32n} 0 {ta+32n-width} 0 {ta+32n-width+0.2n} {vdd} {ta+32n} {vdd} {ta+32n+0.2n} 0 {tb+32n-width} 0 {tb+32n-width+0.2n} {vdd} {tb+32n} {vdd} {tb+32n+0.2n} 0)
+vtap32 tapsrc32 0 pwl(0 {vdd} {ta-30n} {vdd} {ta-29.8n} 0 {ta+32n-width} 0 {ta+32n-width+0.2n} {vdd} {ta+32n} {vdd} {ta+32n+0.2n} 0 {tb+32n-width} 0 {tb+32n-width+0.2n} {vdd} {tb+32n} {vdd} {tb+32n+0.2n} 0)
 xbtap32 tapsrc32 0 0 vbench vbench tap32 sky130_fd_sc_hd__buf_1
 
 * the sequencer's readout timing: one reset and three amplify periods a cell; each select is the
@@ -171,7 +171,9 @@ cloadp outp 0 1.5p
 cloadn outn 0 1.5p
 .csparam ta={ta} tb={tb} sa={sa} sb={sb} tstop={tstop}
 
-.option trtol=1
+* trtol=3 left four reads within 0.25 mV of a run at reltol=1e-4 (0.02 mV between cells) at
+* 0.6 times the CPU of trtol=1; trtol=7 moved them by up to 1.1 mV.
+.option trtol=3
 .control
 set num_threads=1
 save v(outp) v(outn) v(srcp) v(srcn)

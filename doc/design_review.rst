@@ -105,8 +105,11 @@ doc/datasheet.rst.
    * - C4
      - The select fell on the same clock edge as valid, so the SAR's sampling edge had no hold time.
      - Serious
-     - The select and reset drivers delay every edge by 3 to 5 ns; valid is not delayed.
-     - ``overlap`` prints the drivers' delays at every corner; ``readback`` samples at the clock edge.
+     - The drivers take their timing from ``amp_reset`` through an RC ramp, so the select falls 3 to
+       8 ns after the reference edge while ``valid`` falls on it. The sequencer's selects only name
+       the cell and change in the middle of the reset period.
+     - ``overlap`` prints the select's delay after the reference edge (the SAR hold time) and the
+       gaps; ``readback`` samples at the clock edge with the selects falling later.
    * - C5
      - Every DC capture and the 62.5 MHz sine rewrite each cell with the same value, so an incomplete
        write is invisible.
@@ -114,3 +117,64 @@ doc/datasheet.rst.
      - ``readback`` holds the input at the opposite full-scale level until just before the last launch,
        so one write must take each cell the whole way.
      - ``readback`` at every corner.
+   * - D1
+     - The bus starts each dummy phase at vcm and must settle to the voltage that holds the amplifier's
+       offset. With a settling time constant near 8 ns and a 25 ns dummy phase at ss_cold, about 4%
+       is left, and the output offset grows to 1.5 times the input offset.
+     - Serious
+     - Not fixed yet: the reset loop needs a time constant of about 5 ns at every corner. The dummy
+       phase of the RC drivers is about 23 ns at ss_cold.
+     - ``settle`` on two fixed-seed mismatch instances at ss_cold and fs_hot prints the share of the
+       offset left unsettled (row ``reset_offset_unsettled``, at most 1%); the read-back rows.
+   * - D2
+     - A clamp that holds a switched-rail output high back-feeds the rail through the pfet that
+       drives it.
+     - Serious
+     - Every net leaving the switched rail is clamped low; every pfet well stays on ``vdd``.
+     - ``pd`` at ff_hot counts the current of every pin.
+   * - D3
+     - ``trigger``, ``pd`` and ``rst_n`` reached several flip-flops at once, so an edge not timed to
+       ``clk_ref`` could split the state.
+     - Serious
+     - ``trigger`` passes a two-flip-flop synchronizer; ``pd`` and ``rst_n`` pass a reset synchronizer
+       that asserts at once and releases on the second reference edge, as ``park``.
+     - The sequencer RTL; the logic bench with random input phases is not built yet.
+   * - D4
+     - The bench budgets did not add up and ignored the measured rates.
+     - Serious
+     - Every bench timed at tt and reshaped (one open-loop pass in ``intervals``, kit-cell write pulses
+       in ``readback``, the loop started at lock in ``macro``); every bench prints its CPU.
+     - The README's table of CPU a run and the wall time of the CI run.
+   * - D5
+     - A decoder output can glitch when the index and its enable change on the same edge.
+     - Minor
+     - The index changes on the falling edge in the middle of the reset period, at least 8 ns after
+       the drivers' select enable fell and 16 ns before it rises.
+     - ``overlap`` and ``readback`` with that timing; the gate-level check of the flow's netlist is not
+       built yet.
+   * - D6
+     - Gate delays spread 2.7 to 1 over the corners, too much for a 3 to 5 ns window.
+     - Minor
+     - A 3 to 8 ns window from an RC ramp; settling is measured to the SAR's edge.
+     - ``overlap`` at tt, ss_cold and ff_hot.
+   * - D7
+     - Cells 31 and 32 sample 4 to 5 ns after the stop edge, where the first reset used to switch.
+     - Minor
+     - The amplifier stays in reset from the start of the run to the first read, so nothing switches
+       at the array at the stop edge.
+     - ``readback`` reads cells 31 and 32 with the sequencer's timing.
+   * - D8
+     - The launcher's retiming flip-flop had no reset, so a launch could come before the rail is up.
+     - Minor
+     - The flip-flop is reset by ``park``.
+     - ``wake`` prints the rail and the first launch.
+   * - D9
+     - An input above 1.2 V single-ended pushes the floating bottom plate below ground.
+     - Minor
+     - Stated in the datasheet as overrange behaviour.
+     - None needed.
+   * - D10
+     - The write drivers take about 0.65 mW at tt, not 0.4 mW.
+     - Minor
+     - Budget corrected.
+     - ``macro`` prints the supply power while running and while reading.

@@ -83,3 +83,29 @@ behind a registered enable, the state is decoded from the output flip-flops, and
 serves both the waits and the readout, so 22 flip-flops remain, synchronizers included, and the
 figure is 0.67 uA. Yosys's dfflibmap had also given every flip-flop its own inverter on its reset or
 clock (about 70 nA); the synthesis script now merges them.
+
+Read-back bench: far over its CPU budget
+----------------------------------------
+The first read-back bench ran the whole core, loop included, for 9.4 us and did not finish within a
+CI run's share. Without the loop the array, drivers, dummy cell and amplifier are written by kit-cell
+pulses at the last stage's width, 1 ns apart, and the two captures are read with the sequencer's
+timing. A timed run showed where the points go in a read: about 20 at each edge of a logic input,
+70 at the start of the reset (select off, short, dummy) and 40 at its end (select on, output slew),
+and one for each quiet 4 ns. Replacing the delay-gate chains in the drivers by RC ramps did not cut
+the points, because each remaining gate edge still costs about ten. A run at tt takes 15 to 16 CPU
+minutes on a loaded machine.
+
+Overlap bench: the select was on during the write
+-------------------------------------------------
+With the selects moved to the falling edge, the overlap bench read a gain of 0.88 for one cell. Its
+select flip-flops start from whatever the operating point gives, and the cell was written at 5 ns,
+before their first clock, with its read switches on, so the write was loaded by the amplifier. The
+cell is now written at 36 ns, after every flip-flop has been clocked, and the gain is 0.991 again.
+
+Settle bench: the read's bus is no reference for the stored offset
+------------------------------------------------------------------
+Comparing the bus at the end of the dummy phase with the bus at the end of the read gave 99.8% of
+the offset unsettled without any mismatch. During a read the bus also carries the output over the
+loop gain (0.22 mV at a 0.5 V output), which the reset does not. The final value of the bus in the
+dummy phase is now extrapolated from three equally spaced points, and the share still missing at
+the end of the phase is printed.
