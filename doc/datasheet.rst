@@ -34,30 +34,47 @@ Ports
      - 31.25 MHz reference
    * - ``rst_n``
      - digital in
-     - asynchronous reset of the sequencer, active low; parks the line like ``pd``
+     - reset of the sequencer, active low; asserts at once and parks the line like ``pd``; its release
+       passes a two-flip-flop synchronizer, so ``park`` falls at the second rising edge of
+       ``clk_ref`` after both ``rst_n`` and ``pd`` are inactive, and the line starts one period later
    * - ``pd``
      - digital in
-     - power-down, active high
+     - power-down, active high, with the same synchronizer as ``rst_n``
    * - ``trigger``
      - digital in
-     - stop writing and read the window out; ignored before ``ready`` and during readout
+     - stop writing and read the window out; two-flip-flop synchronizer, so it must be high across at
+       least one rising edge; ignored before ``ready`` and during readout
    * - ``ready``
      - digital out
-     - line running and window writable, 60 periods after release and 16 periods after each readout
+     - line running and window writable, 60 periods after the line starts (62 after release) and 16
+       periods after each readout
    * - ``valid``
      - digital out
-     - high in the third amplify period of each cell; the SAR samples on its falling edge
+     - high in the third amplify period of each cell; the SAR samples on its falling edge, and the
+       output holds for 3 to 8 ns after it (the select falls that much later)
    * - ``cell[4:0]``
      - digital out
-     - index of the cell being read
+     - index of the cell being read; changes on the falling edge of ``clk_ref`` in the middle of each
+       reset period
 
 Timing
 ------
 
-A trigger sampled high at reference edge E stops the launcher, so the pulse launched at E is the
-window. At E+1 the detector is held and cell 1's reset period starts. Each cell then has one reset
-period and three amplify periods, so the select of cell k is high from E+4k-2 to E+4k+1 and
-``valid`` falls at E+4k+1, 96 ns after the select rose. Cell 32 is read about 4.09 us after it sampled.
+A trigger sampled high by the synchronizer at reference edge E stops the launcher at E+2, so the
+pulse launched at E+2 is the window. E+3 is the stop edge: the detector is held and cell 1's reset
+period runs until E+4. Each cell then has one reset period and three amplify periods, so the select
+of cell k is on from shortly after E+4k to shortly after E+4k+3, ``valid`` is high from E+4k+2 and
+falls at E+4k+3, 96 ns after the select period began, and cell 32 is read about 4.09 us after it
+sampled. The select and reset drivers take their timing from ``amp_reset`` through an RC ramp, so
+every select and reset edge comes 3 to 8 ns after its reference edge while ``valid`` does not move.
 Inside each reset period the drivers first short the outputs, tie the read bus to ``vcm`` and
 equalise the amplifier's first stage, then connect the empty dummy cell. Selects turn on at least 1 ns
-after the reset turns off and off at least 1 ns before the next reset.
+after the reset turns off and off at least 1 ns before the next reset. Between readouts the amplifier
+stays in reset, so nothing at the array switches while the last cells sample.
+
+Overrange
+---------
+
+With the input plates tied to ``vcm`` while a cell holds, its bottom plate sits at 2 vcm minus the
+input. An input above 1.2 V single-ended, far outside full scale, takes that plate below ground, where
+the bottom-plate switch's junction clamps it and the sample is lost.
