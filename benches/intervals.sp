@@ -7,6 +7,8 @@ intervals: sampling intervals of the line on a held vctrl, one open-loop pulse
 .include spice/skavo_launcher.spice
 .include spice/skavo_line.spice
 .param vdd=1.8
+
+* settings for checks with --at: start value, line-sum tolerance and step limit
 .param vstart=0
 .param sum_tol=0.3n
 .param tmax=25p
@@ -105,11 +107,10 @@ if supply > 1.9
   let kd = -103n
 end
 if supply < 1.7
-  let vnow = 1.062
+  let vnow = 1.060
   let kd = -76n
   if tnow < 0
     let vnow = 1.05
-    let kd = -80n
     let search = 1
   end
 end
