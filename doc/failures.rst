@@ -73,3 +73,20 @@ away at every corner. A tight limit (trtol=1) lets it lock at tt (47 ps), ff_hot
 but it still runs away at sf_cold, and the lock errors miss the 50 ps limit except at tt. That the
 result depends on the simulator's step control points at a detector or pump state that is not well
 defined; the cause is not found yet and the row is open.
+
+Intervals bench: a false launch in the second pass
+--------------------------------------------------
+In the reshaped `intervals` bench the second open-loop pass at ss_cold launched a pulse only 1.9 ns
+wide, which shrank along the line and died near stage 26. The operating point before that pass had
+settled halfway round the launcher's fire flip-flop and the replica stages that clear it (fire at
+0.76 V, endb at 0.70 V), so the pass started with a launch already under way. A transient never rests
+at that point, so the circuit is not at fault, but any bench that computes an operating point with the
+launcher in it can meet the same state. The bench now holds fire low and endb high in its operating
+point with `.ic`.
+
+Intervals bench: sampling instants from a coarse time step
+----------------------------------------------------------
+With a 100 ps step limit, the bottom-plate gate's 100 ps fall spanned about one time point, and the
+linear interpolation of `meas` moved each instant by up to 15 ps in a pattern that changed with
+vctrl. One tt mismatch sample read 341 ps^2 where a run at reltol=1e-4 and trtol=1 read 274 ps^2, and
+at 50 ps it read 283 ps^2. The bench now limits the step to 25 ps, which read 273.5 ps^2.
