@@ -47,10 +47,11 @@ Xline launch tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
 * detector in reset, kept for its input load on taps 0 and 32
 Xpfd tap0 tap32 hold up upb dn dnb vdd 0 skavo_pfd
 
-* The launcher's fire flip-flop is cleared through its own replica stages. The operating point of a
-* second pass can settle halfway round that loop (fire and endb near vdd/2) and launch a false pulse,
-* so the operating point is held at the idle state.
-.ic v(xlauncher.fire)=0 v(xlauncher.endb)={vdd}
+* The launcher's fire flip-flop is cleared through its own replica stages. The operating point can
+* settle halfway round that loop (fire and endb near vdd/2), and holding fire low alone leaves the
+* flip-flop's master latch set, which launches at 0 ns instead of on the clock. So the operating point
+* holds endb low, which resets the flip-flop, and endb is released as soon as the pass starts.
+.ic v(xlauncher.endb)=0
 
 * cells, whose write drivers load the taps
 Xc1 tap1 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell

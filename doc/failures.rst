@@ -79,10 +79,12 @@ Intervals bench: a false launch in the second pass
 In the reshaped `intervals` bench the second open-loop pass at ss_cold launched a pulse only 1.9 ns
 wide, which shrank along the line and died near stage 26. The operating point before that pass had
 settled halfway round the launcher's fire flip-flop and the replica stages that clear it (fire at
-0.76 V, endb at 0.70 V), so the pass started with a launch already under way. A transient never rests
-at that point, so the circuit is not at fault, but any bench that computes an operating point with the
-launcher in it can meet the same state. The bench now holds fire low and endb high in its operating
-point with `.ic`.
+0.76 V, endb at 0.70 V), so the pass started with a launch already under way. Holding fire low in the
+operating point was not enough: the flip-flop's master latch stayed set, and most runs launched at
+0 ns instead of on the clock edge. A transient never rests in either state, so the circuit is not at
+fault, but any bench that computes an operating point with the launcher in it can meet them. The bench
+now holds endb low in its operating point with `.ic`, which resets the flip-flop, and the pass
+releases it at 0 ns.
 
 Intervals bench: sampling instants from a coarse time step
 ----------------------------------------------------------
