@@ -109,3 +109,22 @@ the offset unsettled without any mismatch. During a read the bus also carries th
 loop gain (0.22 mV at a 0.5 V output), which the reset does not. The final value of the bus in the
 dummy phase is now extrapolated from three equally spaced points, and the share still missing at
 the end of the phase is printed.
+
+Intervals bench: a false launch in the second pass
+--------------------------------------------------
+In the reshaped `intervals` bench the second open-loop pass at ss_cold launched a pulse only 1.9 ns
+wide, which shrank along the line and died near stage 26. The operating point before that pass had
+settled halfway round the launcher's fire flip-flop and the replica stages that clear it (fire at
+0.76 V, endb at 0.70 V), so the pass started with a launch already under way. Holding fire low in the
+operating point was not enough: the flip-flop's master latch stayed set, and most runs launched at
+0 ns instead of on the clock edge. A transient never rests in either state, so the circuit is not at
+fault, but any bench that computes an operating point with the launcher in it can meet them. The bench
+now holds endb low in its operating point with `.ic`, which resets the flip-flop, and the pass
+releases it at 0 ns.
+
+Intervals bench: sampling instants from a coarse time step
+----------------------------------------------------------
+With a 100 ps step limit, the bottom-plate gate's 100 ps fall spanned about one time point, and the
+linear interpolation of `meas` moved each instant by up to 15 ps in a pattern that changed with
+vctrl. One tt mismatch sample read 341 ps^2 where a run at reltol=1e-4 and trtol=1 read 274 ps^2, and
+at 50 ps it read 283 ps^2. The bench now limits the step to 25 ps, which read 273.5 ps^2.
