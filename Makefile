@@ -58,7 +58,7 @@ signoff: build
 test: build pytest signoff
 
 typ: build
-	signoff sim signoff/skavo.toml macro --corner tt
+	signoff sim benches/macro.toml macro --corner tt
 	@echo "make typ: the run from power-down release with the full wake count, the pulse capture and the plot of both captures are not built yet."; exit 1
 
 # the mismatch rows of the line and the array, at their corners and samples, for use while designing

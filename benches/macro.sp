@@ -17,11 +17,11 @@
 .include spice/skavo.spice
 .model skavo_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/macro_seq.vvp"]
 
-* The sequencer leaves reset at once with a short wake count, and vctrl starts at the corner's lock
-* (1.62 V holds three corners, whose locks lie within 25 mV), so the loop only trims it before the
-* capture.
+* The sequencer leaves reset at once with a short wake count, and vctrl starts near the corner's
+* lock, so the loop only trims it before the capture. The deck knows the supply, not the process:
+* the three corners at 1.62 V lock within 45 mV of 1.05 V.
 .param fin=62.5e6 amp=0.25 trig_at=540n
-.param vlock={vdd < 1.7 ? 1.09 : (vdd > 1.9 ? 1.097 : 1.03)}
+.param vlock={vdd < 1.7 ? 1.05 : (vdd > 1.9 ? 1.0225 : 1.0266)}
 
 * supplies: the macro on vdd, bench drivers on vbench
 vdd vdd 0 {vdd}
@@ -63,7 +63,7 @@ xlvalid valid 0 0 vbench vbench valid_l sky130_fd_sc_hd__buf_2
 .option trtol=1
 .control
 set num_threads=1
-save v(outp) v(outn) v(valid) v(ready) i(vdd) v(xskavo.xcore.tap32) v(xskavo.xcore.vctrl)
+save v(vdd) v(outp) v(outn) v(valid) v(ready) i(vdd) v(xskavo.xcore.tap32) v(xskavo.xcore.vctrl)
 tran 1n 4.75u 0 4n
 rusage all
 let vh = v(vdd)[0]/2

@@ -130,8 +130,9 @@ doc/datasheet.rst.
      - A clamp that holds a switched-rail output high back-feeds the rail through the pfet that
        drives it.
      - Serious
-     - Every net leaving the switched rail is clamped low; every pfet well stays on ``vdd``.
-     - ``pd`` at ff_hot counts the current of every pin.
+     - Not built yet: the switched rail, with every net leaving it clamped low and every pfet well
+       on ``vdd``.
+     - ``pd`` at ff_hot (22.2 uA, row open).
    * - D3
      - ``trigger``, ``pd`` and ``rst_n`` reached several flip-flops at once, so an edge not timed to
        ``clk_ref`` could split the state.
@@ -166,8 +167,8 @@ doc/datasheet.rst.
    * - D8
      - The launcher's retiming flip-flop had no reset, so a launch could come before the rail is up.
      - Minor
-     - The flip-flop is reset by ``park``.
-     - ``wake`` prints the rail and the first launch.
+     - Not built yet: the flip-flop is to be reset by ``park`` with the switched rail.
+     - ``wake``, once the rail is built.
    * - D9
      - An input above 1.2 V single-ended pushes the floating bottom plate below ground.
      - Minor
