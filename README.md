@@ -32,40 +32,33 @@ reason; that list is printed at the end of every CI run.
 
 | Row or check | Limit | Figure | Run |
 |---|---|---|---|
-| Stage rise minus fall at its 1 ns point | 10 ps budget | 5.9 tt, 2.0 ss_cold, 7.9 ff_hot, 3.3 sf_cold, 5.8 fs_hot ps | `stage` bench |
-| Sampling interval spread | 900 ps^2 | 1.8 tt, 13.4 ff_hot, 9.4 sf_cold, 8.8 fs_hot ps^2 nominal; 264 and 237 ps^2 in two tt mismatch samples | `intervals`, block runs outside CI |
-| Pulse survival at ss_cold | 0.70 | 0.970 nominal | `intervals`, block run outside CI |
-| Readout settling to 0.5% | 90 ns | 35.5 tt, 39.9 ss_cold, 37.3 ff_hot, 33.6 sf_cold, 42.8 fs_hot ns | `settle` in `signoff run` |
-| Main loop phase margin | 55 deg | 65.9 tt, 60.5 ss_cold, 67.6 ff_hot, 64.7 sf_cold, 64.8 fs_hot | `loop` in `signoff run` |
-| First-stage CM phase margin | 45 deg | 91.2 tt, 92.9 ss_cold, 90.7 ff_hot, 91.8 sf_cold, 93.7 fs_hot | `loop` in `signoff run` |
-| Second-stage CM phase margin | 45 deg | 76.5 tt, 78.5 ss_cold, 76.3 ff_hot, 77.1 sf_cold, 81.9 fs_hot | `loop` in `signoff run` |
-| Reset residue of the previous read | 1 mV budget | 0.003 tt, 0.022 ss_cold, 0.002 ff_hot, 0.002 sf_cold, 0.034 fs_hot mV | `settle` in `signoff run` |
-| Wake-up lock error | 50 ps | 47 tt, 178 ss_cold, 83 ff_hot, 129 fs_hot ps; ran away at sf_cold (missed) | `wake` in `signoff run` |
-| Power-down current at ff_hot | 2 uA | 23.0 uA (missed): 21.6 analog, 1.45 logic | `pd` in `signoff run` |
-| Write path time constant at 0.85 V | 0.29 ns budget | 0.049 tt, 0.188 ss_cold, 0.092 sf_cold ns | `write_path` |
-| Cell droop over 4.1 us | 1 mV budget | 0.057 tt, 0.071 ff_hot mV | `droop` |
-| Reset-to-select gaps | 1 ns | on 1.73, off 4.12 tt; 1.16, 2.62 ff_hot; 1.83, 4.26 ss_cold ns | `overlap` |
-| Whole macro, 62.5 MHz sine SNDR | 40 dB at tt | not measured: the run does not finish within its limit | `macro` |
+| Sampling interval spread | 900 ps^2 | mean of two mismatch samples: 256 tt, 290 ss_cold, 479 ff_hot, 311 sf_cold, 217 fs_hot ps^2 | `intervals`, signoff sim, two samples a corner; CI runs 40 |
+| Pulse survival at ss_cold | 0.70 | 0.945 and 0.938 in two mismatch samples | `intervals`, signoff sim; CI runs 40 |
+| Read-back gain error, offset, gain spread, offset spread | 3%, 6 mV, 0.5%, 2 mV | 0.77%, 1.89 mV, 0.026%, 0.36 mV, worst of five mismatch samples at tt (trtol=1) | `readback`, signoff sim at tt; CI runs five samples at every corner |
+| Readout settling to 0.5% | 90 ns | 35.5 tt, 39.9 ss_cold nominal | `settle` |
+| Main loop, first and second CM phase margins | 55, 45, 45 deg | 65.9, 91.2, 76.5 deg tt, on the leaf through its generated loop-broken view | `loop` |
+| Offset left unsettled by the reset | 1% (own row) | 0.10% and 1.96% in two mismatch samples at ss_cold (missed) | `settle` |
+| Wake-up lock error | 50 ps | 47 tt, 178 ss_cold, 83 ff_hot, 129 fs_hot ps; ran away at sf_cold (missed, earlier CI run) | `wake` |
+| Power-down current at ff_hot | 2 uA | 22.2 uA (missed): 21.6 analog, 0.68 logic from Liberty | `pd` |
+| Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns | `overlap` |
+| Whole macro, 62.5 MHz sine SNDR | 40 dB at tt | no figure: one run at tt took 4,727 CPU s and its deck did not save the supply it measured against | `macro`, benches/macro.toml, outside CI |
 
-Figures marked `signoff run` come from a whole run of the CI configuration; the others come from the
-block benches run once during design. CI runs `settle`, `loop`, `wake` and `pd` at their corners and
-prints its own figures, which are the ones that count.
+Figures from `signoff sim` runs are schematic figures made while designing; the CI run prints its own,
+which are the ones that count.
 
-CPU time on one core (tt, schematic). The first microsecond of the whole macro from power-down release
-took 2,291 s of analysis (22,523 accepted and 10,221 rejected time points, 141,735 iterations, 13,280
-equations, on a loaded machine); with the first drivers, 250 ns took 662 s. One 48 ns pass of the line
-with its 32 cells took 281 s on a machine loaded five times over, and the `intervals` bench's four
-search passes took 3 to 7 minutes. One `wake` run took 3 to 16 minutes depending on the truncation
-limit. A whole `signoff run` of the CI configuration takes about 10 minutes on 8 cores. With the
-`macro` bench in it, the first run took 44 minutes, bounded by the 30-minute limit of the five `macro`
-runs, which did not finish; that bench now runs only from `make typ` and `make long`.
+CPU time a run, measured at tt on a loaded machine: `intervals` about 43 s (one open-loop pass,
+bypass and trtol=7, checked against reltol=1e-4 to within 1.8 ps^2 and 0.0012 of width ratio),
+`readback` 335 to 363 s at trtol=3 (checked on four reads against reltol=1e-4: read values within
+0.25 mV, 0.02 mV between cells; trtol=7 moved them by 1.1 mV and is not used), `macro` 4,727 s,
+`settle`, `loop` and `pd` about a minute each. The macro's five runs do not fit a CI run beside the
+rest, so that bench stays in benches/macro.toml until it is cheaper, and its rows are open.
 
 ## Use
 
 ```
-make typ     # whole macro at 1.8 V and 27 C: pulse and sine captures, readout of all 32 cells
+make typ     # whole macro at 1.8 V and 27 C from lock: sine capture, readout of all 32 cells
 make test    # the project's own tests, then signoff run on every configuration in signoff/, then the pending list
-make long    # the runs kept out of CI: the whole macro, intervals over 40 mismatch samples, readback over 5
+make mc      # the mismatch rows of the line and the array at their corners and samples
 ```
 
 ## Tools
