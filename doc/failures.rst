@@ -128,3 +128,10 @@ With a 100 ps step limit, the bottom-plate gate's 100 ps fall spanned about one 
 linear interpolation of `meas` moved each instant by up to 15 ps in a pattern that changed with
 vctrl. One tt mismatch sample read 341 ps^2 where a run at reltol=1e-4 and trtol=1 read 274 ps^2, and
 at 50 ps it read 283 ps^2. The bench now limits the step to 25 ps, which read 273.5 ps^2.
+
+Macro bench: a whole run printed no figure
+------------------------------------------
+The macro bench with the loop started at lock ran to its end at tt in 4,727 CPU seconds, but every
+measure failed, because its `save` list left out the supply node that the deck reads its logic
+threshold from. The node is saved now; the bench has not been rerun. At that cost, five runs do not
+fit a CI run beside the other benches, so the bench is kept in benches/macro.toml for now.
