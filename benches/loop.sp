@@ -306,5 +306,6 @@ echo "ugf_cm2_mhz = $&ug2"
 echo "loop_gain_db = $&g0"
 echo "loop_gain_cm1_db = $&g1"
 echo "loop_gain_cm2_db = $&g2"
+rusage all
 .endc
 .end

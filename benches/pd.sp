@@ -58,5 +58,6 @@ let analog_ua = -idd*1e6
 echo "analog_ua = $&analog_ua"
 echo "vctrl_parked_v = $&vctrl"
 echo "vctrlp_parked_v = $&vctrlp"
+rusage all
 .endc
 .end

@@ -163,5 +163,6 @@ let iamp_ua = -iamp * 1e6
 let ibias_ua = -ibias * 1e6
 echo "idd_amp_ua = $&iamp_ua"
 echo "idd_bias_ua = $&ibias_ua"
+rusage all
 .endc
 .end

@@ -141,5 +141,6 @@ while k < count
   echo "period_error $&tt $&e"
   let k = k + 1
 end
+rusage all
 .endc
 .end

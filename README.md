@@ -32,25 +32,29 @@ reason; that list is printed at the end of every CI run.
 
 | Row or check | Limit | Figure | Run |
 |---|---|---|---|
-| Sampling interval spread | 900 ps^2 | mean of two mismatch samples: 256 tt, 290 ss_cold, 479 ff_hot, 311 sf_cold, 217 fs_hot ps^2 | `intervals`, signoff sim, two samples a corner; CI runs 40 |
-| Pulse survival at ss_cold | 0.70 | 0.945 and 0.938 in two mismatch samples | `intervals`, signoff sim; CI runs 40 |
-| Read-back gain error, offset, gain spread, offset spread | 3%, 6 mV, 0.5%, 2 mV | 0.77%, 1.89 mV, 0.026%, 0.36 mV, worst of five mismatch samples at tt (trtol=1) | `readback`, signoff sim at tt; CI runs five samples at every corner |
-| Readout settling to 0.5% | 90 ns | 35.5 tt, 39.9 ss_cold nominal | `settle` |
-| Main loop, first and second CM phase margins | 55, 45, 45 deg | 65.9, 91.2, 76.5 deg tt, on the leaf through its generated loop-broken view | `loop` |
-| Offset left unsettled by the reset | 1% (own row) | 0.10% and 1.96% in two mismatch samples at ss_cold (missed) | `settle` |
-| Wake-up lock error | 50 ps | 47 tt, 178 ss_cold, 83 ff_hot, 129 fs_hot ps; ran away at sf_cold (missed, earlier CI run) | `wake` |
-| Power-down current at ff_hot | 2 uA | 22.2 uA (missed): 21.6 analog, 0.68 logic from Liberty | `pd` |
-| Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns | `overlap` |
+| Sampling interval spread | 900 ps^2 | mean of 40 mismatch samples: 466 tt, 519 ss_cold, 712 ff_hot, 549 sf_cold, 450 fs_hot ps^2 | `intervals`, CI run |
+| Pulse survival at ss_cold | 0.70 | 0.855 lowest of 40 mismatch samples | `intervals`, CI run |
+| Read-back gain error | 3% | 0.78 tt, 1.51 ss_cold, 0.89 ff_hot, 0.97 sf_cold, 1.04 fs_hot %, worst of five samples | `readback`, CI run |
+| Read-back offset | 6 mV | 1.81 tt, 2.73 ss_cold, 1.99 ff_hot, 1.85 sf_cold, 1.75 fs_hot mV, worst of five samples | `readback`, CI run |
+| Read-back gain spread | 0.5% | 0.043 tt, 0.186 ss_cold, 0.053 ff_hot, 0.116 sf_cold, 0.078 fs_hot %, worst of five samples | `readback`, CI run |
+| Read-back offset spread | 2 mV | 0.38 tt, 0.63 ss_cold, 0.44 ff_hot, 0.40 sf_cold, 0.32 fs_hot mV, worst of five samples | `readback`, CI run |
+| Readout settling to 0.5% | 90 ns | 35.5 tt, 39.9 ss_cold, 37.3 ff_hot, 33.6 sf_cold, 42.8 fs_hot ns | `settle`, CI run |
+| Main loop phase margin | 55 deg | 65.9 tt, 60.5 ss_cold, 67.6 ff_hot, 64.7 sf_cold, 64.8 fs_hot | `loop` on the leaf through its generated loop-broken view, CI run |
+| First- and second-stage CM phase margins | 45 deg | 90.7 to 93.6 and 76.3 to 82.0 over the five corners | `loop`, CI run |
+| Offset left unsettled by the reset | 1% (own row) | 1.96 and 0.10 ss_cold, 3.83 and 1.06 fs_hot % in two mismatch samples (missed) | `settle`, CI run |
+| Wake-up lock error | 50 ps | 47 tt, 178 ss_cold, 83 ff_hot, 129 fs_hot ps; no value at sf_cold (missed) | `wake`, CI run |
+| Power-down current at ff_hot | 2 uA | 22.24 uA (missed): 21.56 analog, 0.68 logic from Liberty | `pd`, CI run |
+| Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns | `overlap`, signoff sim |
 | Whole macro, 62.5 MHz sine SNDR | 40 dB at tt | no figure: one run at tt took 4,727 CPU s and its deck did not save the supply it measured against | `macro`, benches/macro.toml, outside CI |
 
-Figures from `signoff sim` runs are schematic figures made while designing; the CI run prints its own,
-which are the ones that count.
+Figures marked CI run come from the whole `.ci/run` of this configuration on a clean clone (about 52
+minutes of wall time on 8 cores); `signoff sim` figures come from single runs while designing.
 
 CPU time a run, measured at tt on a loaded machine: `intervals` about 43 s (one open-loop pass,
 bypass and trtol=7, checked against reltol=1e-4 to within 1.8 ps^2 and 0.0012 of width ratio),
 `readback` 335 to 363 s at trtol=3 (checked on four reads against reltol=1e-4: read values within
 0.25 mV, 0.02 mV between cells; trtol=7 moved them by 1.1 mV and is not used), `macro` 4,727 s,
-`settle`, `loop` and `pd` about a minute each. The macro's five runs do not fit a CI run beside the
+`wake` about 6 minutes, `settle`, `loop` and `pd` about a minute each (every deck prints its own). The macro's five runs do not fit a CI run beside the
 rest, so that bench stays in benches/macro.toml until it is cheaper, and its rows are open.
 
 ## Use
