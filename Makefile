@@ -57,9 +57,9 @@ signoff: build
 
 test: build pytest signoff
 
+# the whole macro from power-down release: pulse and sine captures, readouts, doc/typ_captures.png
 typ: build
-	signoff sim benches/macro.toml macro --corner tt
-	@echo "make typ: the run from power-down release with the full wake count, the pulse capture and the plot of both captures are not built yet."; exit 1
+	signoff sim benches/typ.toml typ --corner tt
 
 # the mismatch rows of the line and the array, at their corners and samples, for use while designing
 mc: build

@@ -17,19 +17,22 @@
 .include spice/skavo.spice
 .model skavo_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/macro_seq.vvp"]
 
-* The sequencer leaves reset at once with a short wake count, and vctrl starts near the corner's
-* lock, so the loop only trims it before the capture. The deck knows the supply, not the process:
-* the three corners at 1.62 V lock within 45 mV of 1.05 V.
-.param fin=62.5e6 amp=0.25 trig_at=540n
-.param vlock={vdd < 1.7 ? 1.05 : (vdd > 1.9 ? 1.0225 : 1.0266)}
+* The sequencer leaves reset at once with a short wake count and vctrl starts at the corner's lock,
+* so the loop only trims it before the capture. The deck tells the process corners apart by the
+* kit's n+ junction capacitance, the one process parameter that differs at all five.
+.param fin=62.5e6 amp=0.25
+.param trig_at=140n hold_from=300n
+.param cj={sw_nsd_pw_cj}
+.param vlock={cj > 1.6e-3 ? 1.0605 : (cj > 1.45e-3 ? 1.092 : (cj > 1.2e-3 ? 1.0266 : (cj > 1.08e-3 ? 1.0225 : 1.007)))}
 
 * supplies: the macro on vdd, bench drivers on vbench
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* full-scale differential sine around 0.6 V, 50 ohm each side
-vsp srcp 0 sin(0.6 {amp} {fin} 0 0 30)
-vsn srcn 0 sin(0.6 {-amp} {fin} 0 0 30)
+* Full-scale differential sine around 0.6 V, 50 ohm each side. It stops moving once the window has
+* been written, because tracking it through the 4 us readout cost more than the rest of the run.
+bsp srcp 0 v=0.6+amp*sin(2*pi*fin*min(time, hold_from)+pi/6)
+bsn srcn 0 v=0.6-amp*sin(2*pi*fin*min(time, hold_from)+pi/6)
 rsp srcp inp 50
 rsn srcn inn 50
 vcmsrc srccm 0 0.6
@@ -64,7 +67,7 @@ xlvalid valid 0 0 vbench vbench valid_l sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(valid) v(ready) i(vdd) v(xskavo.xcore.tap32) v(xskavo.xcore.vctrl)
-tran 1n 4.75u 0 4n
+tran 1n 4.4u 0 4n
 rusage all
 let vh = v(vdd)[0]/2
 let outd = v(outp) - v(outn)
