@@ -79,15 +79,18 @@ vtie tie 0 pwl(0 {vdd} 4n {vdd} 4.2n 0)
 
 * Reset periods start at 0, 128 and 256 ns: short for 4 ns, then the dummy for 23 ns (the drivers'
 * dummy phase at ss_cold) until 1 ns before the select; each cell is read for the 95 ns that follow.
+* The second reset's dummy phase is held for another 60 ns in a second run, which gives the bus
+* voltage that the offset settles to.
+.param hold=0
 vwr wr 0 pwl(0 0 0.5n 0 0.7n {vdd} 3.5n {vdd} 3.7n 0)
 vshort short 0 pwl(0 0 0.1n {vdd} 4n {vdd} 4.2n 0 129n 0 129.2n {vdd} 132n {vdd} 132.2n 0 257n 0 257.2n {vdd} 260n {vdd} 260.2n 0)
 vshortb shortb 0 pwl(0 {vdd} 0.1n 0 4n 0 4.2n {vdd} 129n {vdd} 129.2n 0 132n 0 132.2n {vdd} 257n {vdd} 257.2n 0 260n 0 260.2n {vdd})
-vrst rst 0 pwl(0 0 8n 0 8.2n {vdd} 31n {vdd} 31.2n 0 136n 0 136.2n {vdd} 159n {vdd} 159.2n 0 264n 0 264.2n {vdd} 287n {vdd} 287.2n 0)
-vrstb rstb 0 pwl(0 {vdd} 8n {vdd} 8.2n 0 31n 0 31.2n {vdd} 136n {vdd} 136.2n 0 159n 0 159.2n {vdd} 264n {vdd} 264.2n 0 287n 0 287.2n {vdd})
+vrst rst 0 pwl(0 0 8n 0 8.2n {vdd} 31n {vdd} 31.2n 0 136n 0 136.2n {vdd} {159n+hold} {vdd} {159.2n+hold} 0 264n 0 264.2n {vdd} 287n {vdd} 287.2n 0)
+vrstb rstb 0 pwl(0 {vdd} 8n {vdd} 8.2n 0 31n 0 31.2n {vdd} 136n {vdd} 136.2n 0 {159n+hold} 0 {159.2n+hold} {vdd} 264n {vdd} 264.2n 0 287n 0 287.2n {vdd})
 vsela sela 0 pwl(0 0 32n 0 32.2n {vdd} 127n {vdd} 127.2n 0)
 vselba selba 0 pwl(0 {vdd} 32n {vdd} 32.2n 0 127n 0 127.2n {vdd})
-vselb selb 0 pwl(0 0 160n 0 160.2n {vdd} 255n {vdd} 255.2n 0)
-vselbb selbb 0 pwl(0 {vdd} 160n {vdd} 160.2n 0 255n 0 255.2n {vdd})
+vselb selb 0 pwl(0 0 {160n+hold} 0 {160.2n+hold} {vdd} 255n {vdd} 255.2n 0)
+vselbb selbb 0 pwl(0 {vdd} {160n+hold} {vdd} {160.2n+hold} 0 255n 0 255.2n {vdd})
 vselc selc 0 pwl(0 0 288n 0 288.2n {vdd})
 vselbc selbc 0 pwl(0 {vdd} 288n {vdd} 288.2n 0)
 
@@ -130,29 +133,15 @@ echo "third_read_v = $&vthird"
 echo "reset_out_mv = $&reset_mv"
 echo "history_mv = $&history_mv"
 
-* Offset stored in reset: the bus in the dummy phase settles towards the voltage that holds the
-* amplifier's offset. Its final value is extrapolated from three equally spaced points (one time
-* constant assumed), and the share still missing at the end of the phase is printed. A read's bus
-* also carries the output over the loop gain, so it is no reference for this. Zero without mismatch.
+* Offset stored in reset: the bus at the end of the dummy phase against the bus after another 60 ns
+* of it, from a second run of the same mismatch sample. An extrapolation from the bus alone was
+* fooled by the loop's overshoot and by a slow tail of the common-mode loops. Zero without mismatch.
 let vbus = v(xp) - v(xn)
-let bus1 = 0
-let bus2 = 0
-let bus3 = 0
-meas tran bus1 find vbus at=144n
-meas tran bus2 find vbus at=151.5n
-meas tran bus3 find vbus at=159n
-let curve = bus1 + bus3 - 2*bus2
-let bus_reset_mv = bus3 * 1000
+let bus_end = 0
+meas tran bus_end find vbus at=159n
+let bus_reset_mv = bus_end * 1000
 echo "bus_reset_mv = $&bus_reset_mv"
-if abs(curve) > 1e-7
-  let bus_final = (bus1*bus3 - bus2*bus2) / curve
-  let bus_final_mv = bus_final * 1000
-  echo "bus_final_mv = $&bus_final_mv"
-  if abs(bus_final) > 1e-5
-    let unsettled = abs((bus_final - bus3) / bus_final) * 100
-    echo "offset_unsettled_pct = $&unsettled"
-  end
-end
+set bus_end_v = $&bus_end
 
 * idle currents, at the end of the second read
 let iamp = 1
@@ -163,6 +152,20 @@ let iamp_ua = -iamp * 1e6
 let ibias_ua = -ibias * 1e6
 echo "idd_amp_ua = $&iamp_ua"
 echo "idd_bias_ua = $&ibias_ua"
+
+* second run, dummy phase held
+alterparam hold=60n
+reset
+tran 0.05n 220n 0 0.1n
+let vbus = v(xp) - v(xn)
+let bus_final = 0
+meas tran bus_final find vbus at=218n
+let bus_final_mv = bus_final * 1000
+echo "bus_final_mv = $&bus_final_mv"
+if abs(bus_final) > 1e-5
+  let unsettled = abs((bus_final - ($bus_end_v)) / bus_final) * 100
+  echo "offset_unsettled_pct = $&unsettled"
+end
 rusage all
 .endc
 .end

@@ -209,11 +209,11 @@ C {lab_pin.sym} 3720 1600 0 0 {name=l128 lab=vss}
 T {60 uA, gm for the output pole against 2.2 pF} 3740 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2000 0 0 {name=CC1 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1970 0 0 {name=l129 lab=o1b}
-C {lab_pin.sym} 200 2030 0 0 {name=l130 lab=op}
+C {lab_pin.sym} 200 2030 0 0 {name=l130 lab=zb}
 T {Miller, sets GBW with the pair gm} 240 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2000 0 0 {name=CC2 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 1970 0 0 {name=l131 lab=o1a}
-C {lab_pin.sym} 700 2030 0 0 {name=l132 lab=on}
+C {lab_pin.sym} 700 2030 0 0 {name=l132 lab=za}
 T {Miller, sets GBW with the pair gm} 740 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 2000 0 0 {name=RA W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1970 0 0 {name=l133 lab=op}
@@ -275,3 +275,19 @@ C {lab_pin.sym} 2180 2400 0 0 {name=l168 lab=cm2p}
 C {lab_pin.sym} 2220 2370 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 2220 2400 0 0 {name=l170 lab=vdd}
 T {mirrors 1:5 into M7B, M8B} 2240 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 2800 0 0 {name=RZ1 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 2770 0 0 {name=l171 lab=zb}
+C {lab_pin.sym} 200 2830 0 0 {name=l172 lab=op}
+C {lab_pin.sym} 180 2800 0 0 {name=l173 lab=vss}
+T {about 10k in series with the Miller cap: the zero moves into the left half-plane, near the output pole, which buys the margin for the dummy phase's faster loop} 240 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 2800 0 0 {name=RZ2 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 2770 0 0 {name=l174 lab=za}
+C {lab_pin.sym} 700 2830 0 0 {name=l175 lab=on}
+C {lab_pin.sym} 680 2800 0 0 {name=l176 lab=vss}
+T {as RZ1} 740 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2800 0 0 {name=MEQZ L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2770 0 0 {name=l177 lab=za}
+C {lab_pin.sym} 1180 2800 0 0 {name=l178 lab=eq}
+C {lab_pin.sym} 1220 2830 0 0 {name=l179 lab=zb}
+C {lab_pin.sym} 1220 2800 0 0 {name=l180 lab=vss}
+T {same as MEQ: the Miller caps' inner plates sit behind RZ1 and RZ2, so the output short alone would leave them the previous read} 1240 2840 0 0 0.2 0.2 {}
