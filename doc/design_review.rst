@@ -122,8 +122,9 @@ doc/datasheet.rst.
        offset. With a settling time constant near 8 ns and a 25 ns dummy phase at ss_cold, about 4%
        is left, and the output offset grows to 1.5 times the input offset.
      - Serious
-     - Not fixed yet: the reset loop needs a time constant of about 5 ns at every corner. The dummy
-       phase of the RC drivers is about 23 ns at ss_cold.
+     - The dummy cell is 200 fF, twice a cell, which doubles the reset loop's feedback factor, and a
+       resistor of about 10 kohm in series with each Miller capacitor keeps its margin (reset loop
+       37 MHz and 71 deg at ss_cold). The drivers' 23 ns dummy phase is unchanged.
      - ``settle`` on two fixed-seed mismatch instances at ss_cold and fs_hot prints the share of the
        offset left unsettled (row ``reset_offset_unsettled``, at most 1%); the read-back rows.
    * - D2

@@ -135,3 +135,41 @@ The macro bench with the loop started at lock ran to its end at tt in 4,727 CPU 
 measure failed, because its `save` list left out the supply node that the deck reads its logic
 threshold from. The node is saved now; the bench has not been rerun. At that cost, five runs do not
 fit a CI run beside the other benches, so the bench is kept in benches/macro.toml for now.
+
+Readout amplifier: the stored offset did not settle
+---------------------------------------------------
+The ``reset_offset_unsettled`` row read 1.96% and 0.10% at ss_cold and 3.83% and 1.06% at fs_hot in
+its two mismatch samples, against 1%. Holding the dummy phase for another 60 ns showed that even these
+figures were too kind. In the first ss_cold sample the bus still lacked 14.6% of its final 1.02 mV at
+the end of the phase, because it first overshoots and then creeps back, and the extrapolation from
+three points took the overshoot for the final value. The reset loop crossed over at 18 MHz with
+63 deg of margin at ss_cold, a time constant near 9 ns for a 23 ns dummy phase.
+
+The settle bench now runs the same mismatch sample a second time with the dummy phase held, and
+compares the bus at the end of the phase with the held value. We tried the following on the first
+ss_cold sample, each figure from the held run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reset loop at ss_cold
+     - Offset left unsettled
+   * - 150 fF dummy cell
+     - 23.7 MHz, 52 deg
+     - 17.7%
+   * - 200 fF dummy cell
+     - 27.8 MHz, 44 deg
+     - 4.7%, and the bus still rang 40 ns later
+   * - 200 fF dummy cell, 10 kohm between each first-stage output and its Miller cap
+     - 33.6 MHz, 70 deg
+     - output drifted by 144 mV in the gap before the dummy, because the caps' inner plates kept
+       the previous read through the output short
+   * - the same with the resistor on the output side and a switch that equalises the inner plates
+     - 37 MHz, 71 deg
+     - 0.44% and 0.55% at ss_cold, 0.57% and 0.28% at fs_hot (both samples, signoff)
+
+The last is the design now. The larger dummy cell raises the feedback factor in reset only, so the
+read loop keeps its own margin, and the series resistor turns the Miller zero into a left half-plane
+zero that more than pays for the faster reset loop. Read settling moved from 39.9 to 45.8 ns at
+ss_cold and from 42.8 to 47.6 ns at fs_hot.

@@ -279,7 +279,7 @@ C {sky130_fd_pr/res_high_po.sym} 200 2800 0 0 {name=RZ1 W=0.35 L=10 model=res_hi
 C {lab_pin.sym} 200 2770 0 0 {name=l171 lab=zb}
 C {lab_pin.sym} 200 2830 0 0 {name=l172 lab=op}
 C {lab_pin.sym} 180 2800 0 0 {name=l173 lab=vss}
-T {about 10k in series with the Miller cap: the zero moves into the left half-plane, near the output pole, which buys the margin for the dummy phase's faster loop} 240 2840 0 0 0.2 0.2 {}
+T {about 10k in series with the Miller cap moves its zero into the left half-plane near the output pole, which pays for the faster loop of the dummy phase} 240 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 2800 0 0 {name=RZ2 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 2770 0 0 {name=l174 lab=za}
 C {lab_pin.sym} 700 2830 0 0 {name=l175 lab=on}
@@ -290,4 +290,4 @@ C {lab_pin.sym} 1220 2770 0 0 {name=l177 lab=za}
 C {lab_pin.sym} 1180 2800 0 0 {name=l178 lab=eq}
 C {lab_pin.sym} 1220 2830 0 0 {name=l179 lab=zb}
 C {lab_pin.sym} 1220 2800 0 0 {name=l180 lab=vss}
-T {same as MEQ: the Miller caps' inner plates sit behind RZ1 and RZ2, so the output short alone would leave them the previous read} 1240 2840 0 0 0.2 0.2 {}
+T {as MEQ, for the Miller caps' inner plates, which sit behind RZ1 and RZ2 and would otherwise keep the previous read} 1240 2840 0 0 0.2 0.2 {}

@@ -65,7 +65,7 @@ T {storage} -200 650 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CP model=cap_mim_m3_1 W=9.79 L=9.79 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l33 lab=pbot}
 C {lab_pin.sym} 0 830 0 0 {name=l34 lab=ptop}
-T {200 fF, twice a cell: the reset loop runs at twice the read's feedback factor, so the bus reaches the offset within the dummy phase} 40 740 0 0 0.2 0.2 {}
+T {200 fF, twice a cell, doubles the feedback factor in reset so the bus settles within the dummy phase} 40 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 800 0 0 {name=CN model=cap_mim_m3_1 W=9.79 L=9.79 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 770 0 0 {name=l35 lab=nbot}
 C {lab_pin.sym} 400 830 0 0 {name=l36 lab=ntop}

@@ -38,10 +38,10 @@ reason; that list is printed at the end of every CI run.
 | Read-back offset | 6 mV | 1.81 tt, 2.73 ss_cold, 1.99 ff_hot, 1.85 sf_cold, 1.75 fs_hot mV, worst of five samples | `readback`, CI run |
 | Read-back gain spread | 0.5% | 0.043 tt, 0.186 ss_cold, 0.053 ff_hot, 0.116 sf_cold, 0.078 fs_hot %, worst of five samples | `readback`, CI run |
 | Read-back offset spread | 2 mV | 0.38 tt, 0.63 ss_cold, 0.44 ff_hot, 0.40 sf_cold, 0.32 fs_hot mV, worst of five samples | `readback`, CI run |
-| Readout settling to 0.5% | 90 ns | 35.5 tt, 39.9 ss_cold, 37.3 ff_hot, 33.6 sf_cold, 42.8 fs_hot ns | `settle`, CI run |
-| Main loop phase margin | 55 deg | 65.9 tt, 60.5 ss_cold, 67.6 ff_hot, 64.7 sf_cold, 64.8 fs_hot | `loop` on the leaf through its generated loop-broken view, CI run |
-| First- and second-stage CM phase margins | 45 deg | 90.7 to 93.6 and 76.3 to 82.0 over the five corners | `loop`, CI run |
-| Offset left unsettled by the reset | 1% (own row) | 1.96 and 0.10 ss_cold, 3.83 and 1.06 fs_hot % in two mismatch samples (missed) | `settle`, CI run |
+| Readout settling to 0.5% | 90 ns | 42.8 tt, 45.8 ss_cold, 47.6 fs_hot ns; ff_hot and sf_cold not rerun since the series Miller resistors | `settle`, signoff sim |
+| Main loop phase margin | 55 deg | 86.9 tt, 83.4 ss_cold; reset configuration 77.1 tt, 71.2 ss_cold | `loop` on the leaf through its generated loop-broken view, signoff sim |
+| First- and second-stage CM phase margins | 45 deg | 104.9 tt, 107.8 ss_cold and 82.6 tt, 85.1 ss_cold | `loop`, signoff sim |
+| Offset left unsettled by the reset | 1% (own row) | 0.44 and 0.55 ss_cold, 0.57 and 0.28 fs_hot, 0.09 and 0.21 tt % in two mismatch samples, against the bus after a held dummy phase | `settle`, signoff sim |
 | Wake-up lock error | 50 ps | 47 tt, 178 ss_cold, 83 ff_hot, 129 fs_hot ps; no value at sf_cold (missed) | `wake`, CI run |
 | Power-down current at ff_hot | 2 uA | 22.24 uA (missed): 21.56 analog, 0.68 logic from Liberty | `pd`, CI run |
 | Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns | `overlap`, signoff sim |
