@@ -1,5 +1,5 @@
 * skavo_pfd: reset flip-flop detector on falling edges, with skip flip-flop
-.subckt skavo_pfd ref fb hold up upb dn dnb vdd vss
+.subckt skavo_pfd ref fb hold vctrl up upb dn dnb vdd vss upbw=4
 
 * detector buffers, the first inverter being the tap inverter
 XMRN refi ref vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -20,18 +20,37 @@ Xdnff fbclk vdd resetb vss vss vdd vdd dnq sky130_fd_sc_hd__dfrtp_1
 * fb clock sees the same two flip-flop loads as ref
 Xdummyff fbclk vss vss vss vss vdd vdd dummyq sky130_fd_sc_hd__dfrtp_1
 
-* AND reset
-* No delay cell: the nand, the and2 and the flip-flops' own reset path give about 270 ps of overlap at tt
-* and 440 ps at ss_cold.
-Xboth upq dnq vss vss vdd vdd bothb sky130_fd_sc_hd__nand2_1
-Xreset bothb holdb vss vss vdd vdd resetb sky130_fd_sc_hd__and2_1
+* overlap timer
+* A NAND whose pull-down is starved by vctrl like a line stage, so the overlap is a fixed share of
+* the locked stage delay at every corner. Its slow falling output ends both pump pulses through the
+* output gates below, so the flip-flops' own reset delay, which spreads 2.2 to 1 over the corners,
+* does not reach the pump.
+XMTP1 expire upq vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTP2 expire dnq vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTN1 expire upq tn1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTN2 tn1 dnq tn2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* starve device as the stage's, 1/1 um
+XMTS tn2 vctrl vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* The slow ramp of expire is squared up before it reaches the two output gates, whose unequal loads
+* would otherwise turn them at times some 50 ps apart.
+Xsharp1 expire vss vss vdd vdd expireb sky130_fd_sc_hd__inv_1
+Xsharp2 expireb vss vss vdd vdd open sky130_fd_sc_hd__inv_2
+
+* flip-flop reset, after the timer has ended the pulses
+Xreset open holdb vss vss vdd vdd resetb sky130_fd_sc_hd__and2_1
 
 * outputs
 * Each steering signal (up, dnb) drives its main switch signal (upb, dn), so both sides break before they
 * make at turn-on and make before they break at turn-off, and the two pump currents see the same gaps.
-Xupinv1 upq vss vss vdd vdd upx sky130_fd_sc_hd__inv_1
-Xupinv2 upx vss vss vdd vdd up sky130_fd_sc_hd__inv_1
+Xupgate upq open vss vss vdd vdd upx sky130_fd_sc_hd__nand2_1
+XMupn up upx vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* The up window is the pulse on up, one gate after the down window (the pulse on dnb). A strong pull-up
+* keeps that gate from narrowing the pulse, which a kit inverter did by about 20 ps.
+XMupp up upx vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.8 nf=1 ad=1.1 as=1.1 pd=8.18 ps=8.18
 Xupinv3 up vss vss vdd vdd upb sky130_fd_sc_hd__inv_2
-Xdninv1 dnq vss vss vdd vdd dnb sky130_fd_sc_hd__inv_1
+Xdngate dnq open vss vss vdd vdd dnb sky130_fd_sc_hd__nand2_1
 Xdninv2 dnb vss vss vdd vdd dn sky130_fd_sc_hd__inv_2
+* copy of the down steering switch's gate on upx, so both output gates carry the same load
+XMupload upxload upx vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends

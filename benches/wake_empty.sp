@@ -1,0 +1,156 @@
+wake_empty: DLL lock after reset release with pd low, from an empty loop capacitor
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/xschem/skavo_bias.spice
+.include build/xschem/skavo_pump.spice
+.include build/xschem/skavo_replica.spice
+.include build/xschem/skavo_stage.spice
+.include spice/skavo_pfd.spice
+.include spice/skavo_launcher.spice
+.include spice/skavo_line.spice
+.include spice/skavo_dll.spice
+.param vdd=1.8
+
+vdd vdd 0 {vdd}
+
+* reference current
+iref vdd iref 10u
+rref iref vdd 1Meg
+Xbias iref pd vbn vbp vdd 0 skavo_bias
+
+* clk_ref rises at 10 ns + k 32 ns; pd stays low and rst_n rises at 20 ns
+vclksrc clksrc 0 pulse(0 {vdd} 10n 100p 100p 15.9n 32n)
+vpdsrc pdsrc 0 0
+vrstsrc rstsrc 0 pwl(0 0 20n 0 20.1n {vdd})
+Xbclk clksrc 0 0 vdd vdd clk_ref sky130_fd_sc_hd__buf_2
+Xbpd pdsrc 0 0 vdd vdd pdpin sky130_fd_sc_hd__buf_2
+Xbrst rstsrc 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+
+* the sequencer's park, run and hold in kit cells: park is set at once by pd or rst_n low and released
+* on the second clk_ref edge after both clear; run and hold follow on the next edge
+Xclear pdpin rst_n 0 0 vdd vdd clearb sky130_fd_sc_hd__and2b_1
+Xparkmeta clk_ref vdd clearb 0 0 vdd vdd parkbmeta sky130_fd_sc_hd__dfrtp_1
+Xparkff clk_ref parkbmeta clearb 0 0 vdd vdd parkb sky130_fd_sc_hd__dfrtp_1
+Xparkinv parkb 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
+Xrunff clk_ref vdd parkb 0 0 vdd vdd run sky130_fd_sc_hd__dfrtp_1
+Xholdinv run 0 0 vdd vdd hold sky130_fd_sc_hd__inv_2
+
+* empty loop capacitor at release of the operating point
+.ic v(vctrl)=0
+
+Xdll clk_ref run hold pd vbn vbp tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 vctrl vctrlp vdd 0 skavo_dll
+
+* cell stand-ins: tap inverter into 20 fF
+.subckt cellload tap vdd vss
+XMn y tap vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp y tap vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cy y vss 20f
+.ends
+Xc1 tap1 vdd 0 cellload
+Xc2 tap2 vdd 0 cellload
+Xc3 tap3 vdd 0 cellload
+Xc4 tap4 vdd 0 cellload
+Xc5 tap5 vdd 0 cellload
+Xc6 tap6 vdd 0 cellload
+Xc7 tap7 vdd 0 cellload
+Xc8 tap8 vdd 0 cellload
+Xc9 tap9 vdd 0 cellload
+Xc10 tap10 vdd 0 cellload
+Xc11 tap11 vdd 0 cellload
+Xc12 tap12 vdd 0 cellload
+Xc13 tap13 vdd 0 cellload
+Xc14 tap14 vdd 0 cellload
+Xc15 tap15 vdd 0 cellload
+Xc16 tap16 vdd 0 cellload
+Xc17 tap17 vdd 0 cellload
+Xc18 tap18 vdd 0 cellload
+Xc19 tap19 vdd 0 cellload
+Xc20 tap20 vdd 0 cellload
+Xc21 tap21 vdd 0 cellload
+Xc22 tap22 vdd 0 cellload
+Xc23 tap23 vdd 0 cellload
+Xc24 tap24 vdd 0 cellload
+Xc25 tap25 vdd 0 cellload
+Xc26 tap26 vdd 0 cellload
+Xc27 tap27 vdd 0 cellload
+Xc28 tap28 vdd 0 cellload
+Xc29 tap29 vdd 0 cellload
+Xc30 tap30 vdd 0 cellload
+Xc31 tap31 vdd 0 cellload
+Xc32 tap32 vdd 0 cellload
+
+.option trtol=1
+.control
+set num_threads=1
+save vdd xdll.tap0 tap32 vctrl
+tran 1n 2.14u
+let vh = v(vdd)[0]/2
+let release = 20n
+
+* error of each period: tap 32 of pulse n against tap 0 of pulse n+1
+* Park falls at 74 ns and run at 106 ns, so edges are counted from 120 ns, before the first launch at
+* 138 ns; pulse 62's tap 0 edge is the last one inside the run.
+let nmax = 61
+let err = vector(nmax)
+let tref = vector(nmax)
+let count = 0
+let n = 1
+while n <= nmax
+  meas tran t32 when v(tap32)=$&vh fall=$&n td=120n
+  let m = n + 1
+  meas tran t0 when v(xdll.tap0)=$&vh fall=$&m td=120n
+  let err[count] = (t32 - t0)*1e12
+  let tref[count] = t0
+  let count = count + 1
+  let n = n + 1
+end
+
+* worst error from 1.6 us after release, and the period after which it stays under 50 ps
+let worst = 0
+let settled = -1
+let k = 0
+while k < count
+  if tref[k] > release + 1.6u
+    if abs(err[k]) > worst
+      let worst = abs(err[k])
+    end
+  end
+  if abs(err[k]) > 50
+    let settled = -1
+  else
+    if settled < 0
+      let settled = ceil((tref[k] - release)/32n)
+    end
+  end
+  let k = k + 1
+end
+echo "lock_error_ps = $&worst"
+echo "lock_period = $&settled"
+
+* g from the error ratio at the first period within 400 ps of the final error, about that error
+let efinal = err[count-1]
+let g = -1
+let k = 0
+while k < count - 1
+  let dist = abs(err[k] - efinal)
+  if dist < 400
+    if dist > 100
+      let g = 1 - (err[k+1] - efinal)/(err[k] - efinal)
+      break
+    end
+  end
+  let k = k + 1
+end
+echo "g = $&g"
+let vfinal = v(vctrl)[length(v(vctrl))-1]
+echo "vctrl_final = $&vfinal"
+let k = 0
+while k < count
+  let e = err[k]
+  let tt = tref[k]*1e9
+  echo "period_error $&tt $&e"
+  let k = k + 1
+end
+rusage all
+.endc
+.end
