@@ -59,6 +59,9 @@ xlready ready 0 0 vbench vbench ready_l sky130_fd_sc_hd__buf_2
 xlvalid valid 0 0 vbench vbench valid_l sky130_fd_sc_hd__buf_2
 
 .ic v(xskavo.xcore.vctrl)={vlock}
+* The sequencer leaves reset before its first edge here, so the detector's flip-flops are reset in the
+* operating point, as park would have done.
+.ic v(xskavo.xcore.xdll.xpfd.holdb)=0
 
 .option trtol=1
 .control

@@ -91,7 +91,7 @@ echo "vctrl_lock = $vprev"
 destroy all
 
 * skew sweep
-save v(loop) v(up) v(dn) v(upb)
+save v(loop) v(up) v(dnb)
 let skews = vector(9)
 let steps = vector(9)
 let k = 0
@@ -108,12 +108,25 @@ foreach s -100 -75 -50 -25 0 25 50 75 100
   let dv = steps[k]
   echo "step_uv_at_$s = $&dv"
   if $s = 0
-    meas tran upw trig v(up) val=$&vh rise=2 targ v(up) val=$&vh fall=2
-    meas tran dnw trig v(dn) val=$&vh rise=2 targ v(dn) val=$&vh fall=2
-    let overlap_ps = upw*1e12
-    let dnw_ps = dnw*1e12
+    * both pump windows open: up high and dnb low, second comparison
+    meas tran uprise when v(up)=$&vh rise=2
+    meas tran upfall when v(up)=$&vh fall=2
+    meas tran dnopen when v(dnb)=$&vh fall=2
+    meas tran dnclose when v(dnb)=$&vh rise=2
+    let opened = uprise
+    if dnopen > uprise
+      let opened = dnopen
+    end
+    let closed = upfall
+    if dnclose < upfall
+      let closed = dnclose
+    end
+    let overlap_ps = (closed - opened)*1e12
+    let up_ps = (upfall - uprise)*1e12
+    let down_ps = (dnclose - dnopen)*1e12
     echo "reset_overlap_ps = $&overlap_ps"
-    echo "down_width_ps = $&dnw_ps"
+    echo "up_width_ps = $&up_ps"
+    echo "down_width_ps = $&down_ps"
   end
   let k = k + 1
 end

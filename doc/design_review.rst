@@ -93,10 +93,11 @@ doc/datasheet.rst.
        high.
      - Serious
      - The sequencer's park output drives every analog power-down. It is set asynchronously by pd or
-       rst_n and released on the first clock edge after both, so the control node is parked at the
+       rst_n and released on the second clock edge after both, so the control node is parked at the
        fast end whenever rst_n is low.
-     - The sequencer RTL (park follows rst_n as it follows pd); a wake run from an empty loop capacitor
-       with pd low is not built yet.
+     - The sequencer RTL (park follows rst_n as it follows pd); ``wake_empty`` starts from an empty
+       loop capacitor with pd low, rebuilds park, run and hold from kit flip-flops as the sequencer
+       makes them, and prints the wake-up figure.
    * - C3
      - Back-to-back triggers let the loop go without a comparison for many readouts.
      - Serious

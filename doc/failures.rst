@@ -135,3 +135,33 @@ The macro bench with the loop started at lock ran to its end at tt in 4,727 CPU 
 measure failed, because its `save` list left out the supply node that the deck reads its logic
 threshold from. The node is saved now; the bench has not been rerun. At that cost, five runs do not
 fit a CI run beside the other benches, so the bench is kept in benches/macro.toml for now.
+
+Detector: reset overlap followed the gate delays
+------------------------------------------------
+The detector's overlap came from the kit flip-flops' own reset path (NAND, AND and reset to Q), and
+``pfd_skew`` gave 195 ps at ff_hot and 437 ps at ss_cold against a 200 to 300 ps window. Gate delays
+spread about 2.2 to 1 between those corners, so no gate chain can hold the window. The pump pulses are
+now ended by a timer: a NAND of the two flip-flop states whose pull-down is starved by vctrl through a
+copy of the stage's starving device, so its ramp is a fixed share of the locked stage delay. The timer
+gates both outputs directly, and the flip-flops are reset only after it has run out. The detector
+gained a ``vctrl`` port for it.
+
+Detector: the two pump windows differed by 30 to 50 ps
+------------------------------------------------------
+With the timer in place, the net charge at zero skew was still about 45 ps worth of the down current
+at tt and 87 ps at ss_cold. Integrating the current of each switch showed the cause. The timer's slow
+ramp reached two output gates with unequal loads, which turned 55 ps apart. The up window is the pulse
+on ``up``, one inverter after the gate, and that kit inverter narrowed it by about 20 ps. The ramp is
+now squared up by two inverters before the gates, the up gate carries a copy of the down switch's
+gate, and the up inverter is built with a strong pull-up. The two charges agree within 0.1 fC at tt.
+
+A version with NOR output gates, meant to cancel the fixed delays of the two paths, was tried and
+dropped. At ss_cold the NOR's slow rise cut the up window to 89 ps and the charge curve bent by 26%.
+
+Detector bench: charge read from a source current
+-------------------------------------------------
+``pfd_skew`` integrated the current of an ideal source on vctrl, and the result was not even monotonic
+in skew (0.42 fC at -25 ps, 0.17 fC at +25 ps, ff_hot). The bench now lets the pump charge its own loop
+capacitor, reads the step of that node over one comparison at ``reltol=1e-4``, and takes the static
+phase error from a straight-line fit. It runs at the locked vctrl of the corner, found by a secant on
+four loaded stages fed by the real replica.

@@ -1,5 +1,5 @@
 * skavo_pfd: reset flip-flop detector on falling edges, with skip flip-flop
-.subckt skavo_pfd ref fb hold vctrl up upb dn dnb vdd vss upbw=4
+.subckt skavo_pfd ref fb hold vctrl up upb dn dnb vdd vss
 
 * detector buffers, the first inverter being the tap inverter
 XMRN refi ref vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -30,7 +30,7 @@ XMTP2 expire dnq vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29
 XMTN1 expire upq tn1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTN2 tn1 dnq tn2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * starve device as the stage's, 1/1 um
-XMTS tn2 vctrl vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMTS tn2 vctrl vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * The slow ramp of expire is squared up before it reaches the two output gates, whose unequal loads
 * would otherwise turn them at times some 50 ps apart.
