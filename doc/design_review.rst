@@ -30,10 +30,11 @@ doc/datasheet.rst.
      - A detector whose outputs never overlap has a dead zone of 80 to 110 ps at ss_cold, above the
        50 ps wake-up limit.
      - Serious
-     - Reset flip-flops with an AND reset and a reset delay, so both outputs are on for 200 to 300 ps at
-       lock. Pump currents matched within 10%.
-     - ``pfd_skew`` at tt and ss_cold (net charge against skew from -100 to +100 ps); ``wake`` at
-       ss_cold.
+     - Reset flip-flops whose outputs are ended together by a timer starved by vctrl, so both pump
+       windows are open for 200 to 300 ps at lock. Pump currents matched within 10%.
+     - ``pfd_skew`` at the locked vctrl of each corner (net charge against skew from -100 to +100 ps,
+       overlap, static phase error); ``pump`` (up against down current over vctrl 1.00 to 1.10 V);
+       ``wake`` at every corner.
    * - R3
      - With a loop gain of 0.1 per period, lock from the parked node takes 46 to 57 periods, against 50
        periods in 1.6 us.

@@ -61,18 +61,95 @@ Charge pump: static phase error
 -------------------------------
 The first pump let its mirror drains float to the rails while a switch was off, which dumped charge on
 vctrl and gave about 400 ps of error at zero skew (tt). The current is now steered to a node held at
-vctrl by a follower while the switch is off, and both pump sides switch in the same order; the error is
-below 35 ps at tt and about 90 ps at ss_cold, which is still open.
+vctrl by a follower while the switch is off, and both pump sides switch in the same order; the error was
+below 35 ps at tt and about 90 ps at ss_cold. The rest came from the detector, described below.
 
 Delay-locked line: control voltage ran away
 -------------------------------------------
 The wake bench at tt locked to 35 ps with a 20 ps step limit and the default tolerance, but with a
 0.1 ns step limit and reltol 2e-3 the loop stalled with the line 19 ns fast for about 1 us, then
 overshot and drove vctrl to 0 V, where the line stops. With the default truncation-error limit it ran
-away at every corner. A tight limit (trtol=1) lets it lock at tt (47 ps), ff_hot, ss_cold and fs_hot,
-but it still runs away at sf_cold, and the lock errors miss the 50 ps limit except at tt. That the
-result depends on the simulator's step control points at a detector or pump state that is not well
-defined; the cause is not found yet and the row is open.
+away at every corner. A tight limit (trtol=1) let it lock at tt (47 ps), ff_hot, ss_cold and fs_hot,
+but it still ran away at sf_cold, and the lock errors missed the 50 ps limit except at tt. Once vctrl
+is low enough for the launcher's replica stages to stall, no edge reaches the detector, and a down
+flip-flop left set keeps draining the loop capacitor. With the detector and pump below, the loop no
+longer runs away at any corner.
+
+Wake-up lock error: attempts
+----------------------------
+The row takes the largest error over the periods from 1.6 us after release. Figures are from
+``signoff sim ... wake`` at each corner, in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - 0
+     - detector reset through the kit flip-flops, separate pump mirrors (the CI run before this change)
+     - 47
+     - 178
+     - 83
+     - ran away
+     - 129
+   * - 1
+     - overlap timer starved by vctrl, squared-up and balanced pump windows, up source 5% wider
+     - 40
+     - 52
+     - 140
+     - 90
+     - 42
+
+After attempt 1 the error no longer drifts, but it jumps from period to period. At ss_cold it sits near
++40 ps and moves by about 15 ps. At ff_hot it sits near -60 ps and moves by about 60 ps, often with
+alternating sign, and at sf_cold it moves by about 50 ps around +20 ps. The loop gain that the bench
+estimates spreads from 0.28 (ss_cold) to 1.77 (ff_hot) against the plan's 0.3 to 0.8, and at ff_hot
+the error overshoots by 240 ps during acquisition before it settles. A gain above one overcorrects every
+period, which fits the alternating errors at ff_hot. We have not yet checked the vctrlp replica, whose
+diode drives the gates of every P starving device (an estimate of 4 to 5 pF) and may lag vctrl by about
+a period. The next attempt should make the pump current follow the line's delay gain, so that the gain
+stays inside 0.3 to 0.8 at every corner, and measure the replica's lag.
+
+The figure also depends on the time step. At tt the default step (1 ns maximum) gave 40 ps and a
+0.5 ns maximum gave 68 ps. In both runs the error after lock is near zero on average, with single
+periods at 50 to 70 ps that are gone the next period. ``wake_empty`` at tt gave 58 ps for the same
+reason, with vctrl refilled by park and lock at the same period as ``wake``. A lock-start run of the
+same deck at ``reltol=1e-4`` did not lock at all. Its operating point left the launcher's retiming
+flip-flop, which has no reset, in another state, and a stray pulse set the down flip-flop before the
+first comparison.
+
+``pfd_skew`` with this detector gives these figures at the locked vctrl of each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Overlap (ps)
+     - Static phase error (ps)
+   * - tt
+     - 207
+     - 1.6
+   * - ss_cold
+     - 262
+     - 13
+   * - ff_hot
+     - 186
+     - 34
+   * - sf_cold
+     - 290
+     - 12
+   * - fs_hot
+     - 177
+     - 13
+
+The overlap still spreads 1.64 to 1, because the two inverters that square up the timer's ramp and the
+output gates add a delay that is not tracked. A longer timer brings the hot corners above 200 ps but
+takes sf_cold past 300 ps.
 
 Sequencer: logic leakage over its budget
 ----------------------------------------

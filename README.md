@@ -42,7 +42,10 @@ reason; that list is printed at the end of every CI run.
 | Main loop phase margin | 55 deg | 65.9 tt, 60.5 ss_cold, 67.6 ff_hot, 64.7 sf_cold, 64.8 fs_hot | `loop` on the leaf through its generated loop-broken view, CI run |
 | First- and second-stage CM phase margins | 45 deg | 90.7 to 93.6 and 76.3 to 82.0 over the five corners | `loop`, CI run |
 | Offset left unsettled by the reset | 1% (own row) | 1.96 and 0.10 ss_cold, 3.83 and 1.06 fs_hot % in two mismatch samples (missed) | `settle`, CI run |
-| Wake-up lock error | 50 ps | 47 tt, 178 ss_cold, 83 ff_hot, 129 fs_hot ps; no value at sf_cold (missed) | `wake`, CI run |
+| Wake-up lock error | 50 ps | 40 tt, 52 ss_cold, 140 ff_hot, 90 sf_cold, 42 fs_hot ps (missed at three corners); 68 ps at tt with the maximum step halved to 0.5 ns (missed, 28 ps apart) | `wake`, signoff sim; the halved step as plain ngspice on the same generated deck |
+| Wake-up from an empty loop capacitor, pd low, rst_n released | 50 ps | 58 tt ps (missed); park refills vctrl and the loop locks at the same period as `wake` | `wake_empty`, signoff sim |
+| Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 1.4 tt, 0.7 ss_cold, 3.2 ff_hot, 3.2 sf_cold, 2.2 fs_hot % worst over the range | `pump`, signoff sim |
+| Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 207 tt, 262 ss_cold, 186 ff_hot, 290 sf_cold, 177 fs_hot ps (missed at the two hot corners); static error 1.6, 13, 34, 12, 13 ps (missed at ff_hot) | `pfd_skew`, signoff sim |
 | Power-down current at ff_hot | 2 uA | 22.24 uA (missed): 21.56 analog, 0.68 logic from Liberty | `pd`, CI run |
 | Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns | `overlap`, signoff sim |
 | Whole macro, 62.5 MHz sine SNDR | 40 dB at tt | no figure: one run at tt took 4,727 CPU s and its deck did not save the supply it measured against | `macro`, benches/macro.toml, outside CI |
