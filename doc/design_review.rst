@@ -30,10 +30,11 @@ doc/datasheet.rst.
      - A detector whose outputs never overlap has a dead zone of 80 to 110 ps at ss_cold, above the
        50 ps wake-up limit.
      - Serious
-     - Reset flip-flops with an AND reset and a reset delay, so both outputs are on for 200 to 300 ps at
-       lock. Pump currents matched within 10%.
-     - ``pfd_skew`` at tt and ss_cold (net charge against skew from -100 to +100 ps); ``wake`` at
-       ss_cold.
+     - Reset flip-flops whose outputs are ended together by a timer starved by vctrl, so both pump
+       windows are open for 200 to 300 ps at lock. Pump currents matched within 10%.
+     - ``pfd_skew`` at the locked vctrl of each corner (net charge against skew from -100 to +100 ps,
+       overlap, static phase error); ``pump`` (up against down current over vctrl 1.00 to 1.10 V);
+       ``wake`` at every corner.
    * - R3
      - With a loop gain of 0.1 per period, lock from the parked node takes 46 to 57 periods, against 50
        periods in 1.6 us.
@@ -93,10 +94,11 @@ doc/datasheet.rst.
        high.
      - Serious
      - The sequencer's park output drives every analog power-down. It is set asynchronously by pd or
-       rst_n and released on the first clock edge after both, so the control node is parked at the
+       rst_n and released on the second clock edge after both, so the control node is parked at the
        fast end whenever rst_n is low.
-     - The sequencer RTL (park follows rst_n as it follows pd); a wake run from an empty loop capacitor
-       with pd low is not built yet.
+     - The sequencer RTL (park follows rst_n as it follows pd); ``wake_empty`` starts from an empty
+       loop capacitor with pd low, rebuilds park, run and hold from kit flip-flops as the sequencer
+       makes them, and prints the wake-up figure.
    * - C3
      - Back-to-back triggers let the loop go without a comparison for many readouts.
      - Serious
