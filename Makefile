@@ -2,17 +2,19 @@
 
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETGEN   := netgen -batch
 
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS  := $(wildcard signoff/*.toml)
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all build netlists rtl synth views pytest signoff test typ mc layout pex model clean
+.PHONY: all build netlists rtl synth views layout pex layout-png pytest signoff test typ mc model clean
 
 all: build
 
-build: netlists rtl synth views
+build: netlists rtl synth views layout
 
 netlists: $(NETLISTS)
 
@@ -65,8 +67,38 @@ typ: build
 mc: build
 	signoff sim signoff/skavo.toml intervals readback
 
-layout pex:
-	@echo "make $@: not built yet. It needs the Magic script of the array and read bus (layout/)."; exit 1
+# storage row drawn by layout/skavo_store.tcl; the generators reuse a cell left from an earlier run,
+# so every run starts from an empty folder
+layout: build/layout/skavo_store.gds build/layout/skavo_cell.spice build/layout/skavo_dummy.spice
+
+build/layout/skavo_store.gds: layout/skavo_store.tcl
+	rm -rf build/layout/*.mag build/layout/*.gds build/layout/ext
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/draw.log 2>&1 || (tail build/layout/draw.log; exit 1)
+	@tail -1 build/layout/draw.log
+
+# LVS views of the cells: the drawn row carries its own wires, so the cells' wire estimates go
+build/layout/%.spice: build/xschem/%.spice
+	@mkdir -p build/layout
+	sed '/^CW[0-9]/d' $< > $@
+
+# Magic DRC, extraction and netgen LVS of the row, then the extraction that signoff simulates
+pex: layout
+	$(MAGIC) layout/drc.tcl > build/layout/drc.log 2>&1
+	@grep -A100 "^drc_errors\|:" build/layout/drc.log | grep -v "^Loading\|^Cell\|^Scaled" | tail -5
+	@grep -q "^drc_errors = 0$$" build/layout/drc.log
+	@mkdir -p build/layout/ext
+	$(MAGIC) layout/extract.tcl > build/layout/extract.log 2>&1
+	cat spice/skavo_store.spice build/layout/skavo_cell.spice build/layout/skavo_dummy.spice > build/layout/skavo_store_schematic.spice
+	$(NETGEN) lvs "build/layout/skavo_store_lvs.spice skavo_store_flat" "build/layout/skavo_store_schematic.spice skavo_store" \
+	  $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl build/layout/lvs.out > build/layout/lvs.log 2>&1
+	@grep -A1 "^Final result" build/layout/lvs.out
+	@grep -q "Circuits match uniquely" build/layout/lvs.out
+	signoff extract signoff/skavo_store.toml skavo_store
+
+# the PNG of the row in the documentation
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/skavo_store.gds doc/skavo_store.png
 
 model:
 	@echo "make model: not built yet. It needs the Python model of errors and noise (model/) and its fit to the block runs."; exit 1

@@ -5,13 +5,12 @@
 .include build/xschem/skavo_pump.spice
 .include build/xschem/skavo_bias.spice
 .include build/xschem/skavo_amp.spice
-.include build/xschem/skavo_cell.spice
-.include build/xschem/skavo_dummy.spice
 .include spice/skavo_pfd.spice
 .include spice/skavo_launcher.spice
 .include spice/skavo_line.spice
 .include spice/skavo_dll.spice
 .include spice/skavo_drivers.spice
+.include spice/skavo_store.spice
 .include spice/skavo_array.spice
 .include spice/skavo_core.spice
 .include spice/skavo.spice

@@ -2,9 +2,8 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/skavo_bias.spice
 .include build/xschem/skavo_amp.spice
-.include build/xschem/skavo_cell.spice
-.include build/xschem/skavo_dummy.spice
 .include spice/skavo_drivers.spice
+.include spice/skavo_store.spice
 .include spice/skavo_array.spice
 
 * timing: tap k falls at ta + k ns, the stop edge sa comes 28 ns after ta, so cell 32 samples 4 ns
