@@ -104,9 +104,13 @@ set track_top -5.8
 set track_pitch 0.46
 set track_height 0.32
 
+# The global tracks are spaced wider, because their coupling to each other loads the bus most.
+set global_pitch 1.2
+
 proc track_y {index} {
-    global track_top track_pitch
-    return [expr {$track_top - $index * $track_pitch}]
+    global track_top track_pitch global_pitch local_slots
+    if {$index < $local_slots} { return [expr {$track_top - $index * $track_pitch}] }
+    return [expr {$track_top - $local_slots * $track_pitch - ($index - $local_slots) * $global_pitch}]
 }
 
 proc global_index {net} {
@@ -119,7 +123,7 @@ set channel_bottom [expr {[track_y [expr {$local_slots + [llength $global_tracks
 
 # Blocks
 
-# devices: {name model W L nf drain gate source}, pfets first. caps: {top_plate bottom_plate} nets of the
+# devices: {name model W L nf drain gate source [flip]}, pfets first; flip puts the drain on the left. caps: {top_plate bottom_plate} nets of the
 # P and N capacitors and their side in um, or empty.
 proc draw_block {block devices cap_nets cap_side} {
     global local_slots global_tracks track_height channel_bottom
@@ -208,8 +212,9 @@ proc draw_block {block devices cap_nets cap_side} {
         rect metal1 [expr {$gate_x - 0.13}] [expr {$gate_y - 0.13}] [expr {$origin_x + [dict get $info gate_right]}] [expr {$gate_y + 0.13}]
         lappend columns [list $gate_x $gate $gate_y]
 
+        set flipped [expr {[lindex [lindex $entry 0] 8] eq "flip"}]
         for {set finger 0} {$finger <= $nf} {incr finger} {
-            set net [expr {$finger % 2 ? $drain : $source}]
+            set net [expr {($finger + $flipped) % 2 ? $drain : $source}]
             lappend columns [list [expr {$first + $finger * [dict get $info pitch]}] $net [expr {$bottom + 0.16}]]
         }
         set x [expr {$first + $nf * [dict get $info pitch] + 0.5}]
@@ -294,6 +299,7 @@ proc draw_block {block devices cap_nets cap_side} {
     }
 
     # drops
+    set partners {pbot nbot nbot pbot ptop ntop ntop ptop}
     set ports {}
     foreach column $columns {
         lassign $column cx net from
@@ -304,6 +310,15 @@ proc draw_block {block devices cap_nets cap_side} {
             lassign [dict get $taps $net] tx level
             column $cx $ty $level
             rect metal2 [expr {min($cx, $tx) - 0.13}] [expr {$level - 0.15}] [expr {max($cx, $tx) + 0.13}] [expr {$level + 0.15}]
+        } elseif {$net in {op xp xn on}} {
+            # every bus drop runs down to the lowest bus track, so each line of a pair is crossed
+            # by the same wires and carries the same length of them
+            column $cx $from [track_y [lindex [global_index on] 0]]
+            via1 $cx $from
+        } elseif {[dict exists $partners $net] && [lsearch $locals [dict get $partners $net]] >= 0} {
+            # the plates' drops sit beside the bus drops, so each pair runs to the same depth
+            column $cx $from [expr {min($ty, [track_y [lsearch $locals [dict get $partners $net]]])}]
+            via1 $cx $from
         } else {
             column $cx $from $ty
             via1 $cx $from
@@ -358,7 +373,8 @@ proc draw_end {block cap_side} {
     return [dict create width $width]
 }
 
-# Storage cell, as xschem/skavo_cell.sch
+# Storage cell, as xschem/skavo_cell.sch. MXNN is flipped so that the xp and xn drops have the same
+# neighbouring columns (a select gate on one side, a bottom plate on the other).
 set cell_devices {
     {MP1   sky130_fd_pr__pfet_01v8     1    0.15 1 wrb  wr   vdd}
     {MP2   sky130_fd_pr__pfet_01v8     4    0.15 1 bp   wrb  vdd}
@@ -389,7 +405,7 @@ set cell_devices {
     {MRNP  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 op   sel  ptop}
     {MRNN  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 on   sel  ntop}
     {MXNP  sky130_fd_pr__nfet_01v8     1    0.15 1 xp   sel  pbot}
-    {MXNN  sky130_fd_pr__nfet_01v8     1    0.15 1 xn   sel  nbot}
+    {MXNN  sky130_fd_pr__nfet_01v8     1    0.15 1 xn   sel  nbot flip}
 }
 
 # Reset dummy, as xschem/skavo_dummy.sch
