@@ -123,7 +123,8 @@ set channel_bottom [expr {[track_y [expr {$local_slots + [llength $global_tracks
 
 # Blocks
 
-# devices: {name model W L nf drain gate source [flip]}, pfets first; flip puts the drain on the left. caps: {top_plate bottom_plate} nets of the
+# devices: {name model W L nf drain gate source [flags]}, pfets first. The flag flip puts the drain on
+# the left, and gap leaves an extra um before the device. caps: {top_plate bottom_plate} nets of the
 # P and N capacitors and their side in um, or empty.
 proc draw_block {block devices cap_nets cap_side} {
     global local_slots global_tracks track_height channel_bottom
@@ -188,7 +189,7 @@ proc draw_block {block devices cap_nets cap_side} {
         if {$in_well && [dict get $info type] eq "n"} {
             # spine between the wells
             set well_end [expr {$x - 0.5 + 0.145}]
-            set spine [expr {$x + 0.1}]
+            set spine [expr {$x + 1.5}]
             if {$cap_side > 0} {
                 foreach net $cap_nets index {0 1 2 3} {
                     lappend columns [list [expr {$spine + 0.5 * $index}] $net cap$index]
@@ -198,6 +199,8 @@ proc draw_block {block devices cap_nets cap_side} {
             set nfet_start [expr {$x - 0.3}]
             set in_well 0
         }
+        set flags [lindex [lindex $entry 0] 8]
+        if {"gap" in $flags} { set x [expr {$x + 1.0}] }
         set gate_x $x
         set first [expr {$x + 0.5}]
         set origin_x [expr {$first - [dict get $info first]}]
@@ -212,7 +215,7 @@ proc draw_block {block devices cap_nets cap_side} {
         rect metal1 [expr {$gate_x - 0.13}] [expr {$gate_y - 0.13}] [expr {$origin_x + [dict get $info gate_right]}] [expr {$gate_y + 0.13}]
         lappend columns [list $gate_x $gate $gate_y]
 
-        set flipped [expr {[lindex [lindex $entry 0] 8] eq "flip"}]
+        set flipped [expr {"flip" in $flags}]
         for {set finger 0} {$finger <= $nf} {incr finger} {
             set net [expr {($finger + $flipped) % 2 ? $drain : $source}]
             lappend columns [list [expr {$first + $finger * [dict get $info pitch]}] $net [expr {$bottom + 0.16}]]
@@ -373,8 +376,9 @@ proc draw_end {block cap_side} {
     return [dict create width $width]
 }
 
-# Storage cell, as xschem/skavo_cell.sch. MXNN is flipped so that the xp and xn drops have the same
-# neighbouring columns (a select gate on one side, a bottom plate on the other).
+# Storage cell, as xschem/skavo_cell.sch. The read switches are placed p side, then n side, with the n
+# side's drains flipped, so that each bus line of a pair has the same neighbouring columns. The group
+# stands apart from the write switches and the spine, whose long drops would couple to one side only.
 set cell_devices {
     {MP1   sky130_fd_pr__pfet_01v8     1    0.15 1 wrb  wr   vdd}
     {MP2   sky130_fd_pr__pfet_01v8     4    0.15 1 bp   wrb  vdd}
@@ -385,9 +389,9 @@ set cell_devices {
     {MPT3  sky130_fd_pr__pfet_01v8     2    0.15 1 tie  sel  tie2}
     {MWPP  sky130_fd_pr__pfet_01v8     4    0.15 1 ptop tgp  inp}
     {MWPN  sky130_fd_pr__pfet_01v8     4    0.15 1 ntop tgp  inn}
-    {MRPP  sky130_fd_pr__pfet_01v8     3    0.15 1 ptop selb op}
+    {MXPP  sky130_fd_pr__pfet_01v8     0.42 0.15 1 pbot selb xp   {flip gap}}
+    {MRPP  sky130_fd_pr__pfet_01v8     3    0.15 1 ptop selb op   flip}
     {MRPN  sky130_fd_pr__pfet_01v8     3    0.15 1 ntop selb on}
-    {MXPP  sky130_fd_pr__pfet_01v8     0.42 0.15 1 pbot selb xp}
     {MXPN  sky130_fd_pr__pfet_01v8     0.42 0.15 1 nbot selb xn}
     {MN1   sky130_fd_pr__nfet_01v8     0.5  0.15 1 wrb  wr   vss}
     {MN2   sky130_fd_pr__nfet_01v8     2    0.15 1 bp   wrb  vss}
@@ -402,9 +406,9 @@ set cell_devices {
     {MBN   sky130_fd_pr__nfet_01v8     8    0.15 2 nbot bp   vcm}
     {MWNP  sky130_fd_pr__nfet_01v8_lvt 12   0.35 4 inp  tgn  ptop}
     {MWNN  sky130_fd_pr__nfet_01v8_lvt 12   0.35 4 inn  tgn  ntop}
+    {MXNP  sky130_fd_pr__nfet_01v8     1    0.15 1 xp   sel  pbot gap}
     {MRNP  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 op   sel  ptop}
-    {MRNN  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 on   sel  ntop}
-    {MXNP  sky130_fd_pr__nfet_01v8     1    0.15 1 xp   sel  pbot}
+    {MRNN  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 on   sel  ntop flip}
     {MXNN  sky130_fd_pr__nfet_01v8     1    0.15 1 xn   sel  nbot flip}
 }
 
@@ -413,7 +417,7 @@ set dummy_devices {
     {MSP   sky130_fd_pr__pfet_01v8     20   0.15 4 on   shortb op}
     {MRPP  sky130_fd_pr__pfet_01v8     3    0.15 1 ptop rstb   op}
     {MRPN  sky130_fd_pr__pfet_01v8     3    0.15 1 ntop rstb   on}
-    {MXPP  sky130_fd_pr__pfet_01v8     0.42 0.15 1 pbot rstb   xp}
+    {MXPP  sky130_fd_pr__pfet_01v8     0.42 0.15 1 pbot rstb   xp   flip}
     {MXPN  sky130_fd_pr__pfet_01v8     0.42 0.15 1 nbot rstb   xn}
     {MSN   sky130_fd_pr__nfet_01v8_lvt 20   0.15 4 op   short  on}
     {MBUSP sky130_fd_pr__nfet_01v8     1    0.15 1 xp   short  vcm}
@@ -422,10 +426,10 @@ set dummy_devices {
     {MTPB  sky130_fd_pr__nfet_01v8     1    0.15 1 pbot rstb   vcm}
     {MTNT  sky130_fd_pr__nfet_01v8     1    0.15 1 ntop rstb   vcm}
     {MTNB  sky130_fd_pr__nfet_01v8     1    0.15 1 nbot rstb   vcm}
-    {MRNP  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 op   rst    ptop}
-    {MRNN  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 on   rst    ntop}
     {MXNP  sky130_fd_pr__nfet_01v8     1    0.15 1 xp   rst    pbot}
-    {MXNN  sky130_fd_pr__nfet_01v8     1    0.15 1 xn   rst    nbot}
+    {MRNP  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 op   rst    ptop}
+    {MRNN  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 on   rst    ntop   flip}
+    {MXNN  sky130_fd_pr__nfet_01v8     1    0.15 1 xn   rst    nbot   flip}
 }
 
 set cell [draw_block skavo_store_cell $cell_devices {pbot ptop ntop nbot} 6.92]
