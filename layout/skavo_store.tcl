@@ -96,21 +96,24 @@ proc cap_cell {side} {
 
 # Channel
 
-# Global tracks run through every block. vss brackets the read bus and vcm the input lines, so each
-# line of a pair sees the same neighbours.
+# Global tracks run through every block. Each amplifier input lies between op and on, which are drawn
+# twice each, so its coupling to the two outputs is equal and a differential read sees none of it. Any
+# coupling left from an input to its own output adds to the cell's 100 fF and costs gain (1 fF is 1%).
+# vss brackets each half of the bus, and vcm the input lines.
 set local_slots 14
-set global_tracks {vdd vcm inp inn vcm vss op xp xn on vss}
+set global_tracks {vss op xp on vss on xn op vss vcm inp inn vcm vdd}
 set track_top -5.8
 set track_pitch 0.46
 set track_height 0.32
 
-# The global tracks are spaced wider, because their coupling to each other loads the bus most.
+# The global tracks come first, right under the devices, so that the bus drops are short, and they are
+# spaced wider, because their coupling to each other loads the bus most.
 set global_pitch 1.2
 
 proc track_y {index} {
-    global track_top track_pitch global_pitch local_slots
-    if {$index < $local_slots} { return [expr {$track_top - $index * $track_pitch}] }
-    return [expr {$track_top - $local_slots * $track_pitch - ($index - $local_slots) * $global_pitch}]
+    global track_top track_pitch global_pitch local_slots global_tracks
+    if {$index >= $local_slots} { return [expr {$track_top - ($index - $local_slots) * $global_pitch}] }
+    return [expr {$track_top - ([llength $global_tracks] - 1) * $global_pitch - 0.8 - $index * $track_pitch}]
 }
 
 proc global_index {net} {
@@ -119,12 +122,12 @@ proc global_index {net} {
     return [lmap index $found {expr {$index + $local_slots}}]
 }
 
-set channel_bottom [expr {[track_y [expr {$local_slots + [llength $global_tracks] - 1}]] - 0.16}]
+set channel_bottom [expr {[track_y [expr {$local_slots - 1}]] - 0.16}]
 
 # Blocks
 
 # devices: {name model W L nf drain gate source [flags]}, pfets first. The flag flip puts the drain on
-# the left, and gap leaves an extra um before the device. caps: {top_plate bottom_plate} nets of the
+# the left, and gap leaves an extra 2 um before the device. caps: {top_plate bottom_plate} nets of the
 # P and N capacitors and their side in um, or empty.
 proc draw_block {block devices cap_nets cap_side} {
     global local_slots global_tracks track_height channel_bottom
@@ -200,7 +203,7 @@ proc draw_block {block devices cap_nets cap_side} {
             set in_well 0
         }
         set flags [lindex [lindex $entry 0] 8]
-        if {"gap" in $flags} { set x [expr {$x + 1.0}] }
+        if {"gap" in $flags} { set x [expr {$x + 2.0}] }
         set gate_x $x
         set first [expr {$x + 0.5}]
         set origin_x [expr {$first - [dict get $info first]}]
@@ -316,7 +319,7 @@ proc draw_block {block devices cap_nets cap_side} {
         } elseif {$net in {op xp xn on}} {
             # every bus drop runs down to the lowest bus track, so each line of a pair is crossed
             # by the same wires and carries the same length of them
-            column $cx $from [track_y [lindex [global_index on] 0]]
+            column $cx $from [track_y [lindex [global_index op] end]]
             via1 $cx $from
         } elseif {[dict exists $partners $net] && [lsearch $locals [dict get $partners $net]] >= 0} {
             # the plates' drops sit beside the bus drops, so each pair runs to the same depth
@@ -376,9 +379,10 @@ proc draw_end {block cap_side} {
     return [dict create width $width]
 }
 
-# Storage cell, as xschem/skavo_cell.sch. The read switches are placed p side, then n side, with the n
-# side's drains flipped, so that each bus line of a pair has the same neighbouring columns. The group
-# stands apart from the write switches and the spine, whose long drops would couple to one side only.
+# Storage cell, as xschem/skavo_cell.sch. The read switches stand apart from each other, from the write
+# switches and from the spine, and each puts its bus terminal next to its gate. Their columns run xp,
+# op, on, xn on the pfet side and xp, on, op, xn on the nfet side, so that what each input couples to
+# its own output on one side it couples to the other output on the other side.
 set cell_devices {
     {MP1   sky130_fd_pr__pfet_01v8     1    0.15 1 wrb  wr   vdd}
     {MP2   sky130_fd_pr__pfet_01v8     4    0.15 1 bp   wrb  vdd}
@@ -389,10 +393,10 @@ set cell_devices {
     {MPT3  sky130_fd_pr__pfet_01v8     2    0.15 1 tie  sel  tie2}
     {MWPP  sky130_fd_pr__pfet_01v8     4    0.15 1 ptop tgp  inp}
     {MWPN  sky130_fd_pr__pfet_01v8     4    0.15 1 ntop tgp  inn}
-    {MXPP  sky130_fd_pr__pfet_01v8     0.42 0.15 1 pbot selb xp   {flip gap}}
-    {MRPP  sky130_fd_pr__pfet_01v8     3    0.15 1 ptop selb op   flip}
-    {MRPN  sky130_fd_pr__pfet_01v8     3    0.15 1 ntop selb on}
-    {MXPN  sky130_fd_pr__pfet_01v8     0.42 0.15 1 nbot selb xn}
+    {MXPP  sky130_fd_pr__pfet_01v8     0.42 0.15 1 pbot selb xp   gap}
+    {MRPP  sky130_fd_pr__pfet_01v8     3    0.15 1 ptop selb op   gap}
+    {MRPN  sky130_fd_pr__pfet_01v8     3    0.15 1 ntop selb on   gap}
+    {MXPN  sky130_fd_pr__pfet_01v8     0.42 0.15 1 nbot selb xn   gap}
     {MN1   sky130_fd_pr__nfet_01v8     0.5  0.15 1 wrb  wr   vss}
     {MN2   sky130_fd_pr__nfet_01v8     2    0.15 1 bp   wrb  vss}
     {MN3   sky130_fd_pr__nfet_01v8     1.5  0.15 1 tgp  bp   vss}
@@ -406,19 +410,19 @@ set cell_devices {
     {MBN   sky130_fd_pr__nfet_01v8     8    0.15 2 nbot bp   vcm}
     {MWNP  sky130_fd_pr__nfet_01v8_lvt 12   0.35 4 inp  tgn  ptop}
     {MWNN  sky130_fd_pr__nfet_01v8_lvt 12   0.35 4 inn  tgn  ntop}
-    {MXNP  sky130_fd_pr__nfet_01v8     1    0.15 1 xp   sel  pbot gap}
-    {MRNP  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 op   sel  ptop}
-    {MRNN  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 on   sel  ntop flip}
-    {MXNN  sky130_fd_pr__nfet_01v8     1    0.15 1 xn   sel  nbot flip}
+    {MXNP  sky130_fd_pr__nfet_01v8     1    0.15 1 xp   sel  pbot {flip gap}}
+    {MRNN  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 on   sel  ntop {flip gap}}
+    {MRNP  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 op   sel  ptop {flip gap}}
+    {MXNN  sky130_fd_pr__nfet_01v8     1    0.15 1 xn   sel  nbot {flip gap}}
 }
 
-# Reset dummy, as xschem/skavo_dummy.sch
+# Reset dummy, as xschem/skavo_dummy.sch, with its read switches placed as the cell's
 set dummy_devices {
     {MSP   sky130_fd_pr__pfet_01v8     20   0.15 4 on   shortb op}
-    {MRPP  sky130_fd_pr__pfet_01v8     3    0.15 1 ptop rstb   op}
-    {MRPN  sky130_fd_pr__pfet_01v8     3    0.15 1 ntop rstb   on}
-    {MXPP  sky130_fd_pr__pfet_01v8     0.42 0.15 1 pbot rstb   xp   flip}
-    {MXPN  sky130_fd_pr__pfet_01v8     0.42 0.15 1 nbot rstb   xn}
+    {MXPP  sky130_fd_pr__pfet_01v8     0.42 0.15 1 pbot rstb   xp   gap}
+    {MRPP  sky130_fd_pr__pfet_01v8     3    0.15 1 ptop rstb   op   gap}
+    {MRPN  sky130_fd_pr__pfet_01v8     3    0.15 1 ntop rstb   on   gap}
+    {MXPN  sky130_fd_pr__pfet_01v8     0.42 0.15 1 nbot rstb   xn   gap}
     {MSN   sky130_fd_pr__nfet_01v8_lvt 20   0.15 4 op   short  on}
     {MBUSP sky130_fd_pr__nfet_01v8     1    0.15 1 xp   short  vcm}
     {MBUSN sky130_fd_pr__nfet_01v8     1    0.15 1 xn   short  vcm}
@@ -426,10 +430,10 @@ set dummy_devices {
     {MTPB  sky130_fd_pr__nfet_01v8     1    0.15 1 pbot rstb   vcm}
     {MTNT  sky130_fd_pr__nfet_01v8     1    0.15 1 ntop rstb   vcm}
     {MTNB  sky130_fd_pr__nfet_01v8     1    0.15 1 nbot rstb   vcm}
-    {MXNP  sky130_fd_pr__nfet_01v8     1    0.15 1 xp   rst    pbot}
-    {MRNP  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 op   rst    ptop}
-    {MRNN  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 on   rst    ntop   flip}
-    {MXNN  sky130_fd_pr__nfet_01v8     1    0.15 1 xn   rst    nbot   flip}
+    {MXNP  sky130_fd_pr__nfet_01v8     1    0.15 1 xp   rst    pbot   {flip gap}}
+    {MRNN  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 on   rst    ntop   {flip gap}}
+    {MRNP  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 op   rst    ptop   {flip gap}}
+    {MXNN  sky130_fd_pr__nfet_01v8     1    0.15 1 xn   rst    nbot   {flip gap}}
 }
 
 set cell [draw_block skavo_store_cell $cell_devices {pbot ptop ntop nbot} 6.92]
