@@ -96,9 +96,10 @@ pex: layout
 	@grep -q "Circuits match uniquely" build/layout/lvs.out
 	signoff extract signoff/skavo_store.toml skavo_store
 
-# the PNG of the row in the documentation
+# the PNG of the row's left end in the documentation; KLayout's Python module is in $(KLAYOUT_PYTHON)
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout-png: layout
-	$(PYTHON_EXE) layout/render.py build/layout/skavo_store.gds doc/skavo_store.png
+	$(KLAYOUT_PYTHON) layout/render.py build/layout/skavo_store.gds doc/skavo_store.png --width-um 180
 
 model:
 	@echo "make model: not built yet. It needs the Python model of errors and noise (model/) and its fit to the block runs."; exit 1

@@ -1,4 +1,4 @@
-* Read bus capacitance of the storage row, every cell deselected
+* Read bus of the storage row, every cell deselected: line capacitances and output-to-input coupling
 .include spice/skavo_store.spice
 
 vdd vdd 0 {vdd}
@@ -11,7 +11,6 @@ xstore
 + 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
 + 0 vdd 0 vdd mid mid mid xp xn op on vdd 0 skavo_store
 
-* each line in turn swings 1 V at 1 MHz while the others hold 0.6 V
 vxp xp 0 dc 0.6 ac 0
 vxn xn 0 dc 0.6 ac 0
 vop op 0 dc 0.6 ac 0
@@ -21,17 +20,30 @@ von on 0 dc 0.6 ac 0
 set num_threads=1
 let w = 2*3.14159265*1e6
 set w = "$&w"
+
+* each line in turn swings 1 V at 1 MHz while the others hold
 foreach line xp xn op on
   alter v$line acmag=1
   ac lin 1 1meg 1meg
   let c = -imag(i(v$line))/$w*1e15
   set $line = "$&c"
-  echo "bus_ff = $&c"
   alter v$line acmag=0
 end
+echo "input_ff = $xp"
+echo "input_ff = $xn"
+echo "output_ff = $op"
+echo "output_ff = $on"
 let input_pair = 200*abs($xp - $xn)/($xp + $xn)
-let output_pair = 200*abs($op - $on)/($op + $on)
-echo "bus_mismatch_pct = $&input_pair"
-echo "bus_mismatch_pct = $&output_pair"
+echo "input_mismatch_pct = $&input_pair"
+
+* A differential 1 V on the outputs pushes charge into the inputs. Its difference, over the 100 fF
+* that a cell puts between each output and its input, adds to the read's gain error.
+alter vop acmag=0.5
+alter von acmag=0.5
+alter von acphase=180
+ac lin 1 1meg 1meg
+let charge = (imag(i(vxp)) - imag(i(vxn)))/$w
+let feedback = abs(100*charge/100e-15)
+echo "feedback_pct = $&feedback"
 .endc
 .end

@@ -280,3 +280,28 @@ in skew (0.42 fC at -25 ps, 0.17 fC at +25 ps, ff_hot). The bench now lets the p
 capacitor, reads the step of that node over one comparison at ``reltol=1e-4``, and takes the static
 phase error from a straight-line fit. It runs at the locked vctrl of the corner, found by a secant on
 four loaded stages fed by the real replica.
+
+Storage row: read bus coupled the amplifier's outputs into its inputs
+---------------------------------------------------------------------
+The first drawn row put the bus tracks in the order op, xp, xn, on, each input next to its own output.
+Over the 1.9 mm row that is about 115 fF from op to xp, which adds to the cell's 100 fF in the
+flip-around read. The readback bench on that extraction read -0.35 to -0.25 V for a 0.45 V input at tt
+(gain error 121%, offset 253 mV). Any charge that a differential output step puts into the inputs
+costs gain at 1% a femtofarad, so the bus was redrawn in steps. Each step was checked on the
+extracted coupling of each input to its own output minus its coupling to the other output, as a share
+of 100 fF:
+
+==========================================================  ====================================
+Change                                                      Coupling
+==========================================================  ====================================
+op, xp, xn, on under the local tracks                       105%
+op, xp, on, xn, op, read switches set apart                 14.4%
+the n side's read switches in the order xp, on, op, xn      -2.5%
+bus tracks right under the devices, so bus drops are short  0.2%
+each bus terminal next to its own gate column               0.01%, but op 1,098 fF and on 645 fF
+on, op, xp, on, xn, op (both outputs on two tracks)         -1.0%, xp has on as second neighbour
+op, xp, on, vss, on, xn, op (each half shielded by vss)     0.01%
+==========================================================  ====================================
+
+The ``bus`` bench of signoff/skavo_store.toml now measures this coupling at every corner, with its own
+row, and the read bus capacitance and the xp to xn match beside it.

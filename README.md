@@ -48,6 +48,12 @@ reason; that list is printed at the end of every CI run.
 | Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 207 tt, 262 ss_cold, 186 ff_hot, 290 sf_cold, 177 fs_hot ps (missed at the two hot corners); static error 1.6, 13, 34, 12, 13 ps (missed at ff_hot) | `pfd_skew`, signoff sim |
 | Power-down current at ff_hot | 2 uA | 22.24 uA (missed): 21.56 analog, 0.68 logic from Liberty | `pd`, CI run |
 | Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns | `overlap`, signoff sim |
+| Storage row DRC | 0 errors | 0 in Magic's full rules | `make pex` |
+| Storage row LVS | match | netgen: circuits match uniquely | `make pex` |
+| Read bus input capacitance, xp and xn (own row) | 800 fF | 695.0 and 694.8 fF at tt, extracted; outputs op and on 1,307 and 1,284 fF | `bus` of skavo_store.toml, signoff sim |
+| xp against xn (own row) | 1% | 0.03% at tt, extracted | `bus`, signoff sim |
+| Output-to-input coupling of the bus (own row) | 0.3% of 100 fF | 1.76% at tt, extracted (missed); 0.01% from the wiring capacitances alone, so the rest comes through the devices' nodes | `bus`, signoff sim |
+| Read-back on the extracted row | 3% gain error, 6 mV offset | 112.9 and 115.8% gain error, 379 and 392 mV offset at tt in two samples (missed): the readout is latched, see `signoff/pending` | `readback`, signoff sim |
 | Whole macro, 62.5 MHz sine SNDR | 40 dB at tt | no figure: one run at tt took 4,727 CPU s and its deck did not save the supply it measured against | `macro`, benches/macro.toml, outside CI |
 
 Figures marked CI run come from the whole `.ci/run` of this configuration on a clean clone (about 52
@@ -60,18 +66,53 @@ bypass and trtol=7, checked against reltol=1e-4 to within 1.8 ps^2 and 0.0012 of
 `wake` about 6 minutes, `settle`, `loop` and `pd` about a minute each (every deck prints its own). The macro's five runs do not fit a CI run beside the
 rest, so that bench stays in benches/macro.toml until it is cheaper, and its rows are open.
 
+## Storage row layout
+
+The 32 cells, the reset dummy, the read bus and the input lines are drawn as one leaf block,
+`skavo_store` (netlist `spice/skavo_store.spice`), by the Magic script `layout/skavo_store.tcl`. The
+script draws the storage cell once from the kit's own generators (`sky130::sky130_fd_pr__*_draw`, the
+schematic's devices and sizes) and places 32 copies in one row at one pitch and one orientation. The
+reset dummy sits at the left end, where the amplifier connects, and a pair of dummy capacitors with
+both plates on vss closes each end of the row.
+
+Each block is a row of devices (the pfets in one well, then the nfets) above a channel of metal1
+tracks, one track per net. Every device terminal drops to its net's track on a metal2 column of its
+own, so wires can only meet at a via that the script places. The storage capacitors sit below the
+channel and reach their tracks through four columns between the wells. The read bus (xp, xn, op, on)
+and the input lines (inp, inn, vcm) are tracks that run the whole row. Each pair has the same
+neighbours (vss outside the bus, vcm outside the inputs), every bus drop runs to the same depth, and
+the read switches are placed so that each line of a pair sees the same neighbouring columns.
+
+| Port | Description |
+|---|---|
+| `wr1` ... `wr32` | write pulse of each cell (tap k) |
+| `read1`, `read1b` ... `read32`, `read32b` | select of each cell and its complement |
+| `rst`, `rstb`, `short`, `shortb` | reset dummy controls |
+| `inp`, `inn`, `vcm` | input lines and bottom-plate reference |
+| `xp`, `xn`, `op`, `on` | read bus: amplifier inputs and outputs |
+| `vdd`, `vss` | supplies |
+
+`make layout` draws the row into build/layout (part of `make build`). `make pex` runs Magic's DRC,
+extracts the row, matches it against the schematic with netgen and writes the extraction that signoff
+simulates (`signoff extract`). The LVS views of the cells are their xschem netlists without the wire
+estimates, because the drawn row carries its own wires. `signoff/skavo_store.toml` signs the row off
+alone (DRC, LVS, extraction and its bus rows), and `signoff/skavo.toml` simulates its extraction in every
+bench that reaches the array. `make layout-png` renders the left end of the row into
+doc/skavo_store.png with KLayout.
+
 ## Use
 
 ```
 make typ     # whole macro at 1.8 V and 27 C from lock: sine capture, readout of all 32 cells
 make test    # the project's own tests, then signoff run on every configuration in signoff/, then the pending list
 make mc      # the mismatch rows of the line and the array at their corners and samples
+make pex     # the storage row: Magic DRC, extraction, netgen LVS and signoff's extraction
 ```
 
 ## Tools
 
 The project needs xschem, ngspice 45 with d_cosim and Icarus Verilog (ivlng), Icarus Verilog, Yosys
-with read_slang, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+with read_slang, Magic and netgen, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
 project's sign-off command. Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
@@ -85,6 +126,7 @@ OPEN means that everything that failed is on the pending list.
 | `benches/` | one ngspice deck a bench |
 | `tools/` | the project's measurements: sine-fit SNDR, read-back gains and offsets, logic leakage |
 | `flow/` | Yosys synthesis of the sequencer for its leakage |
-| `signoff/` | `skavo.toml`, the copy of the locked limits, the pending list |
+| `layout/` | the Magic script of the storage row, its DRC and extraction scripts, the PNG renderer |
+| `signoff/` | `skavo.toml`, `skavo_store.toml` (the drawn row), the copy of the locked limits, the pending list |
 | `doc/` | design review, design failures, datasheet |
 | `tests/` | tests of the measurements and their inputs |
