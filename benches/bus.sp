@@ -5,11 +5,11 @@ vdd vdd 0 {vdd}
 vmid mid 0 0.6
 
 * every write and read input idle, the reset dummy off
-xstore
+xstore vdd 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
 + 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
-+ 0 vdd 0 vdd mid mid mid xp xn op on vdd 0 skavo_store
++ 0 vdd 0 vdd mid mid mid xp xn op on skavo_store
 
 vxp xp 0 dc 0.6 ac 0
 vxn xn 0 dc 0.6 ac 0

@@ -1,12 +1,13 @@
 * storage row: 32 cells, the reset dummy, read bus and input lines, as drawn by layout/skavo_store.tcl
+* The supplies come first: past about 100 ports ngspice renames a node named like a parameter (vdd).
 
-.subckt skavo_store wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 wr17 wr18
-+ wr19 wr20 wr21 wr22 wr23 wr24 wr25 wr26 wr27 wr28 wr29 wr30 wr31 wr32 read1 read1b read2 read2b
-+ read3 read3b read4 read4b read5 read5b read6 read6b read7 read7b read8 read8b read9 read9b read10
-+ read10b read11 read11b read12 read12b read13 read13b read14 read14b read15 read15b read16 read16b
-+ read17 read17b read18 read18b read19 read19b read20 read20b read21 read21b read22 read22b read23
-+ read23b read24 read24b read25 read25b read26 read26b read27 read27b read28 read28b read29 read29b
-+ read30 read30b read31 read31b read32 read32b rst rstb short shortb inp inn vcm xp xn op on vdd vss
+.subckt skavo_store vdd vss wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16
++ wr17 wr18 wr19 wr20 wr21 wr22 wr23 wr24 wr25 wr26 wr27 wr28 wr29 wr30 wr31 wr32 read1 read1b read2
++ read2b read3 read3b read4 read4b read5 read5b read6 read6b read7 read7b read8 read8b read9 read9b
++ read10 read10b read11 read11b read12 read12b read13 read13b read14 read14b read15 read15b read16
++ read16b read17 read17b read18 read18b read19 read19b read20 read20b read21 read21b read22 read22b
++ read23 read23b read24 read24b read25 read25b read26 read26b read27 read27b read28 read28b read29
++ read29b read30 read30b read31 read31b read32 read32b rst rstb short shortb inp inn vcm xp xn op on
 
 * cells, in row order after the reset dummy
 xcell1 wr1 inp inn vcm read1 read1b xp xn op on vdd vss skavo_cell
