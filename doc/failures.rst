@@ -281,15 +281,22 @@ capacitor, reads the step of that node over one comparison at ``reltol=1e-4``, a
 phase error from a straight-line fit. It runs at the locked vctrl of the corner, found by a secant on
 four loaded stages fed by the real replica.
 
+Storage row: cells unpowered in the read-back run
+-------------------------------------------------
+The first read-back run on the extracted row read -0.46 to -0.25 V for a 0.45 V input and -0.36 to
+-0.31 V for -0.45 V at tt (gain error 113 to 122%, offset up to 392 mV). The same deck with the row's
+schematic failed in the same way, and a short run showed cell 1 still tracking the input after its
+write pulse had ended. The row's subcircuit has 109 ports with vdd and vss last, and past about 100
+ports ngspice renames a node that shares its name with a parameter (vdd), as the drivers once showed.
+Every cell was unpowered. The supplies now come first in the row's port list.
+
 Storage row: read bus coupled the amplifier's outputs into its inputs
 ---------------------------------------------------------------------
 The first drawn row put the bus tracks in the order op, xp, xn, on, each input next to its own output.
 Over the 1.9 mm row that is about 115 fF from op to xp, which adds to the cell's 100 fF in the
-flip-around read. The readback bench on that extraction read -0.35 to -0.25 V for a 0.45 V input at tt
-(gain error 121%, offset 253 mV). Any charge that a differential output step puts into the inputs
-costs gain at 1% a femtofarad, so the bus was redrawn in steps. Each step was checked on the
-extracted coupling of each input to its own output minus its coupling to the other output, as a share
-of 100 fF:
+flip-around read and costs gain at 1% a femtofarad. The bus was redrawn in steps. Each step was checked
+on the extracted wiring capacitance of each input to its own output minus its coupling to the other
+output, as a share of 100 fF:
 
 ==========================================================  ====================================
 Change                                                      Coupling
@@ -305,3 +312,16 @@ op, xp, on, vss, on, xn, op (each half shielded by vss)     0.01%
 
 The ``bus`` bench of signoff/skavo_store.toml now measures this coupling at every corner, with its own
 row, and the read bus capacitance and the xp to xn match beside it.
+
+Storage row: select lines injected into one bottom plate
+--------------------------------------------------------
+With the cells powered, the read-back on the extracted row gave 6.1 to 6.6% gain error and 39 to
+42 mV offset at tt. In the extraction each select pair (read k rising, read k b falling) coupled about
+1.2 fF more net charge capacitance into pbot than into nbot, because pbot's track lay next to the select
+lines and nbot's did not, and because only pbot's read-switch columns had a select gate column as a
+neighbour. During a read the bottom plate sits on the amplifier input, so that charge (about 2 fC for
+a 1.8 V step) reads out as roughly 22 mV. The plates' tracks now come first in the order ptop, pbot,
+nbot, ntop, and the read switches run op, xp, xn, on (pfets) and on, xp, xn, op (nfets), so each bottom
+plate has a select gate next to it. The extracted difference is now 0.4 fF (about 7 mV). The
+read-back has not been rerun on this row yet.
+

@@ -163,6 +163,11 @@ proc draw_block {block devices cap_nets cap_side} {
     }
     if {[llength $locals] > $local_slots} { error "$block needs [llength $locals] local tracks" }
 
+    # The plates' tracks come first, in the order ptop, pbot, nbot, ntop, so that each bottom plate has
+    # the same neighbours. A select line beside one of them injects a differential charge into the read.
+    set plates [lmap net {ptop pbot nbot ntop} {expr {$net in $locals ? $net : [continue]}}]
+    set locals [concat $plates [lmap net $locals {expr {$net in $plates ? [continue] : $net}}]]
+
     # columns: {x net y_from}, placed left to right
     set pfet_width 0
     foreach entry $placed {
@@ -380,9 +385,10 @@ proc draw_end {block cap_side} {
 }
 
 # Storage cell, as xschem/skavo_cell.sch. The read switches stand apart from each other, from the write
-# switches and from the spine, and each puts its bus terminal next to its gate. Their columns run xp,
-# op, on, xn on the pfet side and xp, on, op, xn on the nfet side, so that what each input couples to
-# its own output on one side it couples to the other output on the other side.
+# switches and from the spine, and each puts its bus terminal next to its gate. Their columns run op,
+# xp, xn, on on the pfet side and on, xp, xn, op on the nfet side, so that what each input couples to
+# its own output on one side it couples to the other output on the other side, and both bottom plates
+# have a select gate as their next neighbour.
 set cell_devices {
     {MP1   sky130_fd_pr__pfet_01v8     1    0.15 1 wrb  wr   vdd}
     {MP2   sky130_fd_pr__pfet_01v8     4    0.15 1 bp   wrb  vdd}
@@ -393,10 +399,10 @@ set cell_devices {
     {MPT3  sky130_fd_pr__pfet_01v8     2    0.15 1 tie  sel  tie2}
     {MWPP  sky130_fd_pr__pfet_01v8     4    0.15 1 ptop tgp  inp}
     {MWPN  sky130_fd_pr__pfet_01v8     4    0.15 1 ntop tgp  inn}
-    {MXPP  sky130_fd_pr__pfet_01v8     0.42 0.15 1 pbot selb xp   gap}
     {MRPP  sky130_fd_pr__pfet_01v8     3    0.15 1 ptop selb op   gap}
-    {MRPN  sky130_fd_pr__pfet_01v8     3    0.15 1 ntop selb on   gap}
+    {MXPP  sky130_fd_pr__pfet_01v8     0.42 0.15 1 pbot selb xp   gap}
     {MXPN  sky130_fd_pr__pfet_01v8     0.42 0.15 1 nbot selb xn   gap}
+    {MRPN  sky130_fd_pr__pfet_01v8     3    0.15 1 ntop selb on   gap}
     {MN1   sky130_fd_pr__nfet_01v8     0.5  0.15 1 wrb  wr   vss}
     {MN2   sky130_fd_pr__nfet_01v8     2    0.15 1 bp   wrb  vss}
     {MN3   sky130_fd_pr__nfet_01v8     1.5  0.15 1 tgp  bp   vss}
@@ -410,10 +416,10 @@ set cell_devices {
     {MBN   sky130_fd_pr__nfet_01v8     8    0.15 2 nbot bp   vcm}
     {MWNP  sky130_fd_pr__nfet_01v8_lvt 12   0.35 4 inp  tgn  ptop}
     {MWNN  sky130_fd_pr__nfet_01v8_lvt 12   0.35 4 inn  tgn  ntop}
-    {MXNP  sky130_fd_pr__nfet_01v8     1    0.15 1 xp   sel  pbot {flip gap}}
     {MRNN  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 on   sel  ntop {flip gap}}
-    {MRNP  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 op   sel  ptop {flip gap}}
+    {MXNP  sky130_fd_pr__nfet_01v8     1    0.15 1 xp   sel  pbot {flip gap}}
     {MXNN  sky130_fd_pr__nfet_01v8     1    0.15 1 xn   sel  nbot {flip gap}}
+    {MRNP  sky130_fd_pr__nfet_01v8_lvt 3    0.35 1 op   sel  ptop {flip gap}}
 }
 
 # Reset dummy, as xschem/skavo_dummy.sch, with its read switches placed as the cell's

@@ -50,10 +50,13 @@ reason; that list is printed at the end of every CI run.
 | Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns | `overlap`, signoff sim |
 | Storage row DRC | 0 errors | 0 in Magic's full rules | `make pex` |
 | Storage row LVS | match | netgen: circuits match uniquely | `make pex` |
-| Read bus input capacitance, xp and xn (own row) | 800 fF | 695.0 and 694.8 fF at tt, extracted; outputs op and on 1,307 and 1,284 fF | `bus` of skavo_store.toml, signoff sim |
-| xp against xn (own row) | 1% | 0.03% at tt, extracted | `bus`, signoff sim |
-| Output-to-input coupling of the bus (own row) | 0.3% of 100 fF | 1.76% at tt, extracted (missed); 0.01% from the wiring capacitances alone, so the rest comes through the devices' nodes | `bus`, signoff sim |
-| Read-back on the extracted row | 3% gain error, 6 mV offset | 112.9 and 115.8% gain error, 379 and 392 mV offset at tt in two samples (missed): the readout is latched, see `signoff/pending` | `readback`, signoff sim |
+| Storage row in signoff's drawn checks | DRC, LVS, pex | pass (KLayout and Magic DRC, LVS, extraction), area 110,880 um2 | `signoff run signoff/skavo_store.toml --only drawn` |
+| Read bus input capacitance, xp and xn (own row) | 800 fF | 695.1 and 697.0 fF at tt, extracted; outputs op and on 1,299 and 1,281 fF | `bus` of skavo_store.toml, signoff sim |
+| xp against xn (own row) | 1% | 0.27% at tt, extracted | `bus`, signoff sim |
+| Output-to-input coupling of the bus (own row) | 0.3% of 100 fF | 3.87% at tt, extracted (missed); the wiring alone gives 0.01% | `bus`, signoff sim |
+| Read-back gain error on the extracted row | 3% | 6.13 and 6.63% at tt in two samples (missed) | `readback`, signoff sim |
+| Read-back offset on the extracted row | 6 mV | 38.6 and 42.3 mV at tt (missed) | `readback`, signoff sim |
+| Read-back gain and offset spread on the extracted row | 0.5%, 2 mV | 0.68 and 0.77% (missed), 0.58 and 0.71 mV at tt | `readback`, signoff sim |
 | Whole macro, 62.5 MHz sine SNDR | 40 dB at tt | no figure: one run at tt took 4,727 CPU s and its deck did not save the supply it measured against | `macro`, benches/macro.toml, outside CI |
 
 Figures marked CI run come from the whole `.ci/run` of this configuration on a clean clone (about 52
