@@ -54,9 +54,9 @@ reason; that list is printed at the end of every CI run.
 | Read bus input capacitance, xp and xn (own row) | 800 fF | 695.1 and 697.0 fF at tt, extracted; outputs op and on 1,299 and 1,281 fF | `bus` of skavo_store.toml, signoff sim |
 | xp against xn (own row) | 1% | 0.27% at tt, extracted | `bus`, signoff sim |
 | Output-to-input coupling of the bus (own row) | 0.3% of 100 fF | 3.87% at tt, extracted (missed); the wiring alone gives 0.01% | `bus`, signoff sim |
-| Read-back gain error on the extracted row | 3% | 6.13 and 6.63% at tt in two samples (missed) | `readback`, signoff sim |
-| Read-back offset on the extracted row | 6 mV | 38.6 and 42.3 mV at tt (missed) | `readback`, signoff sim |
-| Read-back gain and offset spread on the extracted row | 0.5%, 2 mV | 0.68 and 0.77% (missed), 0.58 and 0.71 mV at tt | `readback`, signoff sim |
+| Read-back gain error on the extracted row | 3% | 6.13 and 6.63% at tt, 4.90 and 6.51% at ss_cold, two samples each (missed) | `readback`, signoff sim |
+| Read-back offset on the extracted row | 6 mV | 38.6 and 42.3 mV at tt, 33.1 and 36.5 mV at ss_cold (missed) | `readback`, signoff sim |
+| Read-back gain and offset spread on the extracted row | 0.5%, 2 mV | 0.68 and 0.77% (missed), 0.58 and 0.71 mV at tt; 0.33 and 0.61% (missed), 1.77 and 3.24 mV (missed) at ss_cold | `readback`, signoff sim |
 | Whole macro, 62.5 MHz sine SNDR | 40 dB at tt | no figure: one run at tt took 4,727 CPU s and its deck did not save the supply it measured against | `macro`, benches/macro.toml, outside CI |
 
 Figures marked CI run come from the whole `.ci/run` of this configuration on a clean clone (about 52
