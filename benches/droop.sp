@@ -26,7 +26,7 @@ xwr wrin 0 0 vdd vdd wr sky130_fd_sc_hd__buf_2
 vselb selbs 0 {vdd}
 xsel selbs 0 0 vdd vdd selb sky130_fd_sc_hd__buf_2
 xselinv selb 0 0 vdd vdd sel sky130_fd_sc_hd__inv_1
-xcell wr inp inn vcm sel selb xp xn op on vdd 0 skavo_cell
+xcell wr inp inn vcm sel selb xp xn op on 0 vdd vdd 0 skavo_cell
 
 .option trtol=1
 .control

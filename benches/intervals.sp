@@ -3,6 +3,7 @@ intervals: sampling intervals of the line on a held vctrl, one open-loop pulse
 .include build/xschem/skavo_stage.spice
 .include build/xschem/skavo_replica.spice
 .include build/xschem/skavo_cell.spice
+.include spice/skavo_rail.spice
 .include spice/skavo_pfd.spice
 .include spice/skavo_launcher.spice
 .include spice/skavo_line.spice
@@ -24,7 +25,9 @@ intervals: sampling intervals of the line on a held vctrl, one open-loop pulse
 vdd vdd 0 {vdd}
 vctrl vctrl 0 1
 vpd pd 0 0
-Xreplica vctrl pd vctrlp vdd 0 skavo_replica
+Xrail_line pd vsw vdd 0 skavo_rail_line
+Xrail_array pd vswa vdd 0 skavo_rail_array
+Xreplica vctrl pd vctrlp vsw vdd 0 skavo_replica
 
 * inputs at the common mode through 50 ohm
 vcmsrc vcmsrc 0 0.6
@@ -41,11 +44,11 @@ Xbclk clksrc 0 0 vdd vdd clk_ref sky130_fd_sc_hd__buf_2
 Xbrun runsrc 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 Xbhold holdsrc 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 
-Xlauncher clk_ref run vctrl vctrlp launch vdd 0 skavo_launcher
-Xline launch tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 vctrl vctrlp vdd 0 skavo_line
+Xlauncher clk_ref run pd vctrl vctrlp launch vsw vdd 0 skavo_launcher
+Xline launch tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 vctrl vctrlp vsw vdd 0 skavo_line
 
 * detector in reset, kept for its input load on taps 0 and 32
-Xpfd tap0 tap32 hold up upb dn dnb vdd 0 skavo_pfd
+Xpfd tap0 tap32 hold pd up upb dn dnb vsw vdd 0 skavo_pfd
 
 * The launcher's fire flip-flop is cleared through its own replica stages. The operating point can
 * settle halfway round that loop (fire and endb near vdd/2), and holding fire low alone leaves the
@@ -54,38 +57,38 @@ Xpfd tap0 tap32 hold up upb dn dnb vdd 0 skavo_pfd
 .ic v(xlauncher.endb)=0
 
 * cells, whose write drivers load the taps
-Xc1 tap1 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc2 tap2 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc3 tap3 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc4 tap4 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc5 tap5 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc6 tap6 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc7 tap7 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc8 tap8 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc9 tap9 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc10 tap10 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc11 tap11 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc12 tap12 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc13 tap13 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc14 tap14 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc15 tap15 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc16 tap16 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc17 tap17 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc18 tap18 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc19 tap19 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc20 tap20 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc21 tap21 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc22 tap22 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc23 tap23 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc24 tap24 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc25 tap25 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc26 tap26 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc27 tap27 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc28 tap28 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc29 tap29 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc30 tap30 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc31 tap31 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
-Xc32 tap32 inp inn vcm 0 vdd bus bus bus bus vdd 0 skavo_cell
+Xc1 tap1 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc2 tap2 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc3 tap3 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc4 tap4 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc5 tap5 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc6 tap6 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc7 tap7 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc8 tap8 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc9 tap9 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc10 tap10 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc11 tap11 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc12 tap12 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc13 tap13 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc14 tap14 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc15 tap15 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc16 tap16 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc17 tap17 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc18 tap18 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc19 tap19 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc20 tap20 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc21 tap21 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc22 tap22 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc23 tap23 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc24 tap24 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc25 tap25 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc26 tap26 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc27 tap27 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc28 tap28 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc29 tap29 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc30 tap30 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc31 tap31 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc32 tap32 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
 
 .control
 set num_threads=1

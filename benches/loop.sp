@@ -32,38 +32,38 @@ cinjap iap jap 1
 cinjan ian jan 1
 vinjap jap 0 0 ac 0.5
 vinjan jan 0 0 ac -0.5
-xcella 0 vcm vcm vcm vdd 0 bap ban oap oan vdd 0 skavo_cell
-xidlea1 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea2 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea3 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea4 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea5 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea6 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea7 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea8 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea9 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea10 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea11 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea12 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea13 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea14 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea15 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea16 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea17 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea18 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea19 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea20 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea21 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea22 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea23 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea24 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea25 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea26 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea27 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea28 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea29 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea30 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
-xidlea31 0 vcm vcm vcm 0 vdd bap ban oap oan vdd 0 skavo_cell
+xcella 0 vcm vcm vcm vdd 0 bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea1 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea2 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea3 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea4 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea5 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea6 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea7 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea8 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea9 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea10 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea11 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea12 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea13 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea14 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea15 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea16 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea17 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea18 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea19 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea20 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea21 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea22 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea23 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea24 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea25 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea26 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea27 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea28 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea29 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea30 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
+xidlea31 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
 xdummya 0 vdd 0 vdd vcm bap ban oap oan vdd 0 skavo_dummy
 cdacap oap 0 1.5p
 cdacan oan 0 1.5p
@@ -89,38 +89,38 @@ cinjzp izp jzp 1
 cinjzn izn jzn 1
 vinjzp jzp 0 0 ac 0.5
 vinjzn jzn 0 0 ac -0.5
-xcellz 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez1 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez2 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez3 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez4 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez5 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez6 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez7 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez8 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez9 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez10 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez11 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez12 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez13 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez14 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez15 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez16 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez17 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez18 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez19 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez20 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez21 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez22 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez23 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez24 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez25 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez26 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez27 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez28 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez29 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez30 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
-xidlez31 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn vdd 0 skavo_cell
+xcellz 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez1 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez2 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez3 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez4 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez5 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez6 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez7 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez8 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez9 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez10 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez11 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez12 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez13 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez14 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez15 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez16 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez17 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez18 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez19 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez20 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez21 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez22 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez23 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez24 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez25 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez26 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez27 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez28 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez29 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez30 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
+xidlez31 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
 xdummyz vdd 0 0 vdd vcm bzp bzn ozp ozn vdd 0 skavo_dummy
 cdaczp ozp 0 1.5p
 cdaczn ozn 0 1.5p
@@ -142,38 +142,38 @@ rbuszn bzn vcm 1g
 
 * first-stage CM loop opened, read configuration
 xampc bcp bcn ocp ocn vcm vbn vbp pd vdd 0 0 cm1s cm1d cm2c cm2c skavo_amp_cmopen
-xcellc 0 vcm vcm vcm vdd 0 bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec1 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec2 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec3 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec4 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec5 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec6 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec7 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec8 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec9 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec10 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec11 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec12 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec13 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec14 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec15 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec16 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec17 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec18 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec19 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec20 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec21 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec22 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec23 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec24 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec25 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec26 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec27 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec28 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec29 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec30 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
-xidlec31 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn vdd 0 skavo_cell
+xcellc 0 vcm vcm vcm vdd 0 bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec1 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec2 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec3 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec4 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec5 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec6 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec7 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec8 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec9 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec10 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec11 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec12 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec13 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec14 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec15 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec16 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec17 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec18 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec19 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec20 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec21 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec22 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec23 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec24 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec25 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec26 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec27 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec28 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec29 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec30 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
+xidlec31 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
 xdummyc 0 vdd 0 vdd vcm bcp bcn ocp ocn vdd 0 skavo_dummy
 cdaccp ocp 0 1.5p
 cdaccn ocn 0 1.5p
@@ -193,38 +193,38 @@ v1 inj1 0 0 ac 1
 
 * second-stage CM loop opened, read configuration
 xampd bdp bdn odp odn vcm vbn vbp pd vdd 0 0 cm1e cm1e cm2s cm2d skavo_amp_cmopen
-xcelld 0 vcm vcm vcm vdd 0 bdp bdn odp odn vdd 0 skavo_cell
-xidled1 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled2 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled3 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled4 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled5 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled6 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled7 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled8 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled9 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled10 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled11 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled12 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled13 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled14 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled15 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled16 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled17 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled18 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled19 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled20 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled21 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled22 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled23 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled24 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled25 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled26 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled27 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled28 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled29 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled30 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
-xidled31 0 vcm vcm vcm 0 vdd bdp bdn odp odn vdd 0 skavo_cell
+xcelld 0 vcm vcm vcm vdd 0 bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled1 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled2 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled3 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled4 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled5 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled6 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled7 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled8 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled9 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled10 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled11 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled12 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled13 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled14 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled15 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled16 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled17 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled18 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled19 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled20 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled21 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled22 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled23 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled24 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled25 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled26 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled27 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled28 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled29 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled30 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
+xidled31 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
 xdummyd 0 vdd 0 vdd vcm bdp bdn odp odn vdd 0 skavo_dummy
 cdacdp odp 0 1.5p
 cdacdn odn 0 1.5p

@@ -7,6 +7,7 @@
 .include build/xschem/skavo_amp.spice
 .include build/xschem/skavo_cell.spice
 .include build/xschem/skavo_dummy.spice
+.include spice/skavo_rail.spice
 .include spice/skavo_pfd.spice
 .include spice/skavo_launcher.spice
 .include spice/skavo_line.spice

@@ -35,7 +35,7 @@ cwon on 0 200f
 * cell written at 36 ns, once every flop has been clocked, then the dummy
 vwrin wrin 0 pulse(0 {vdd} 36n 100p 100p 3n 1u)
 xwr wrin 0 0 vdd vdd wr sky130_fd_sc_hd__buf_2
-xcell wr inp inn vcm read1 read1b xp xn op on vdd 0 skavo_cell
+xcell wr inp inn vcm read1 read1b xp xn op on 0 vdd vdd 0 skavo_cell
 xdummy rst rstb short shortb vcm xp xn op on vdd 0 skavo_dummy
 
 * sequencer flops: reset from 48 ns, cell 1 selected from the falling edge at 64 ns to the one at

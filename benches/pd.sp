@@ -7,6 +7,7 @@
 .include build/xschem/skavo_amp.spice
 .include build/xschem/skavo_cell.spice
 .include build/xschem/skavo_dummy.spice
+.include spice/skavo_rail.spice
 .include spice/skavo_pfd.spice
 .include spice/skavo_launcher.spice
 .include spice/skavo_line.spice
@@ -49,15 +50,19 @@ cloadn outn 0 1.5p
 .option trtol=1
 .control
 set num_threads=1
-save i(vdd) v(iref) v(xcore.vctrl) v(xcore.vctrlp)
+save i(vdd) v(iref) v(xcore.vctrl) v(xcore.vctrlp) v(xcore.xdll.vsw) v(xcore.xarray.vsw)
 tran 1n 3u
 meas tran idd avg i(vdd) from=2.5u to=3u
 meas tran vctrl find v(xcore.vctrl) at=3u
 meas tran vctrlp find v(xcore.vctrlp) at=3u
+meas tran vsw_line find v(xcore.xdll.vsw) at=3u
+meas tran vsw_array find v(xcore.xarray.vsw) at=3u
 let analog_ua = -idd*1e6
 echo "analog_ua = $&analog_ua"
 echo "vctrl_parked_v = $&vctrl"
 echo "vctrlp_parked_v = $&vctrlp"
+echo "vsw_line_off_v = $&vsw_line"
+echo "vsw_array_off_v = $&vsw_array"
 rusage all
 .endc
 .end

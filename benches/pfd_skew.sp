@@ -25,7 +25,7 @@ Xbref refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 Xbfb fbsrc 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 Xbhold holdsrc 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 
-Xpfd ref fb hold up upb dn dnb vdd 0 skavo_pfd
+Xpfd ref fb hold pd up upb dn dnb vdd vdd 0 skavo_pfd
 Xpump up dn upb dnb pd vbn vbp vctrl vdd 0 skavo_pump
 
 .option trtol=1

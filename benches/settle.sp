@@ -33,40 +33,40 @@ vinp inps 0 0.85
 vinn inns 0 0.35
 rinp inps inp 50
 rinn inns inn 50
-xcella wr inn inp vcm sela selba xp xn op on vdd 0 skavo_cell
-xcellb wr inp inn vcm selb selbb xp xn op on vdd 0 skavo_cell
-xcellc wr inp inn vcm selc selbc xp xn op on vdd 0 skavo_cell
+xcella wr inn inp vcm sela selba xp xn op on 0 vdd vdd 0 skavo_cell
+xcellb wr inp inn vcm selb selbb xp xn op on 0 vdd vdd 0 skavo_cell
+xcellc wr inp inn vcm selc selbc xp xn op on 0 vdd vdd 0 skavo_cell
 
 * the other 29 cells, idle, as bus load
-xidle1 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle2 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle3 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle4 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle5 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle6 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle7 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle8 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle9 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle10 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle11 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle12 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle13 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle14 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle15 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle16 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle17 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle18 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle19 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle20 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle21 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle22 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle23 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle24 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle25 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle26 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle27 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle28 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
-xidle29 0 vcm vcm vcm 0 vdd xp xn op on vdd 0 skavo_cell
+xidle1 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle2 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle3 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle4 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle5 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle6 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle7 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle8 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle9 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle10 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle11 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle12 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle13 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle14 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle15 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle16 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle17 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle18 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle19 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle20 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle21 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle22 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle23 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle24 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle25 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle26 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle27 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle28 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
+xidle29 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
 
 * dummy cell for the reset periods
 xdummy rst rstb short shortb vcm xp xn op on vdd 0 skavo_dummy

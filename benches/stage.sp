@@ -18,11 +18,11 @@ rin src srcr 50
 xbuf srcr 0 0 vdd vdd drv sky130_fd_sc_hd__buf_2
 
 * two stages shape the edges, the third is measured, the fourth is its load
-x0 drv t0 vctrl vctrlp vdd 0 skavo_stage
-x1 t0 t1 vctrl vctrlp vdd 0 skavo_stage
-xdut t1 t2 vctrl vctrlp vdd 0 skavo_stage
-x3 t2 t3 vctrl vctrlp vdd 0 skavo_stage
-x4 t3 t4 vctrl vctrlp vdd 0 skavo_stage
+x0 drv t0 vctrl vctrlp vdd vdd 0 skavo_stage
+x1 t0 t1 vctrl vctrlp vdd vdd 0 skavo_stage
+xdut t1 t2 vctrl vctrlp vdd vdd 0 skavo_stage
+x3 t2 t3 vctrl vctrlp vdd vdd 0 skavo_stage
+x4 t3 t4 vctrl vctrlp vdd vdd 0 skavo_stage
 
 * tap loads: cell driver input, detector buffer input or dummy, 5 fF wire
 .subckt tapload t vdd vss

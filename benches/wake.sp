@@ -4,6 +4,7 @@ wake: DLL lock from power-down release
 .include build/xschem/skavo_pump.spice
 .include build/xschem/skavo_replica.spice
 .include build/xschem/skavo_stage.spice
+.include spice/skavo_rail.spice
 .include spice/skavo_pfd.spice
 .include spice/skavo_launcher.spice
 .include spice/skavo_line.spice
@@ -72,7 +73,7 @@ Xc32 tap32 vdd 0 cellload
 .option trtol=1
 .control
 set num_threads=1
-save vdd xdll.tap0 tap32 vctrl
+save vdd xdll.tap0 tap32 vctrl xdll.vsw xdll.launch
 tran 1n 2.12u
 let vh = v(vdd)[0]/2
 let release = 20n
@@ -115,6 +116,17 @@ while k < count
   let k = k + 1
 end
 echo "lock_error_ps = $&worst"
+
+* switched rail at the first launch after release
+let tlaunch = -1
+let vsw_launch = -1
+meas tran tlaunch when v(xdll.launch)=$&vh rise=1
+if tlaunch > release
+  meas tran vsw_launch find v(xdll.vsw) at=$&tlaunch
+end
+let tlaunch_ns = tlaunch*1e9
+echo "first_launch_ns = $&tlaunch_ns"
+echo "vsw_first_launch_v = $&vsw_launch"
 echo "lock_period = $&settled"
 
 * g from the error ratio at the first period within 400 ps of the final error, about that error

@@ -18,7 +18,7 @@ rc sc vcm 50
 
 vsel sel 0 0
 vselb selb 0 {vdd}
-xc wr inp inn vcm sel selb xp xn op on vdd 0 skavo_cell
+xc wr inp inn vcm sel selb xp xn op on 0 vdd vdd 0 skavo_cell
 cxp xp 0 100f
 cxn xn 0 100f
 cop op 0 100f

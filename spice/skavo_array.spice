@@ -2,41 +2,44 @@
 
 .subckt skavo_array tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
 + inp inn vcm amp_reset sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
-+ xp xn op on vdd vss short
++ xp xn op on park vdd vss short
+
+* switched rail for the write drivers
+Xrail park vsw vdd vss skavo_rail_array
 
 * cells
-xcell1 tap1 inp inn vcm read1 read1b xp xn op on vdd vss skavo_cell
-xcell2 tap2 inp inn vcm read2 read2b xp xn op on vdd vss skavo_cell
-xcell3 tap3 inp inn vcm read3 read3b xp xn op on vdd vss skavo_cell
-xcell4 tap4 inp inn vcm read4 read4b xp xn op on vdd vss skavo_cell
-xcell5 tap5 inp inn vcm read5 read5b xp xn op on vdd vss skavo_cell
-xcell6 tap6 inp inn vcm read6 read6b xp xn op on vdd vss skavo_cell
-xcell7 tap7 inp inn vcm read7 read7b xp xn op on vdd vss skavo_cell
-xcell8 tap8 inp inn vcm read8 read8b xp xn op on vdd vss skavo_cell
-xcell9 tap9 inp inn vcm read9 read9b xp xn op on vdd vss skavo_cell
-xcell10 tap10 inp inn vcm read10 read10b xp xn op on vdd vss skavo_cell
-xcell11 tap11 inp inn vcm read11 read11b xp xn op on vdd vss skavo_cell
-xcell12 tap12 inp inn vcm read12 read12b xp xn op on vdd vss skavo_cell
-xcell13 tap13 inp inn vcm read13 read13b xp xn op on vdd vss skavo_cell
-xcell14 tap14 inp inn vcm read14 read14b xp xn op on vdd vss skavo_cell
-xcell15 tap15 inp inn vcm read15 read15b xp xn op on vdd vss skavo_cell
-xcell16 tap16 inp inn vcm read16 read16b xp xn op on vdd vss skavo_cell
-xcell17 tap17 inp inn vcm read17 read17b xp xn op on vdd vss skavo_cell
-xcell18 tap18 inp inn vcm read18 read18b xp xn op on vdd vss skavo_cell
-xcell19 tap19 inp inn vcm read19 read19b xp xn op on vdd vss skavo_cell
-xcell20 tap20 inp inn vcm read20 read20b xp xn op on vdd vss skavo_cell
-xcell21 tap21 inp inn vcm read21 read21b xp xn op on vdd vss skavo_cell
-xcell22 tap22 inp inn vcm read22 read22b xp xn op on vdd vss skavo_cell
-xcell23 tap23 inp inn vcm read23 read23b xp xn op on vdd vss skavo_cell
-xcell24 tap24 inp inn vcm read24 read24b xp xn op on vdd vss skavo_cell
-xcell25 tap25 inp inn vcm read25 read25b xp xn op on vdd vss skavo_cell
-xcell26 tap26 inp inn vcm read26 read26b xp xn op on vdd vss skavo_cell
-xcell27 tap27 inp inn vcm read27 read27b xp xn op on vdd vss skavo_cell
-xcell28 tap28 inp inn vcm read28 read28b xp xn op on vdd vss skavo_cell
-xcell29 tap29 inp inn vcm read29 read29b xp xn op on vdd vss skavo_cell
-xcell30 tap30 inp inn vcm read30 read30b xp xn op on vdd vss skavo_cell
-xcell31 tap31 inp inn vcm read31 read31b xp xn op on vdd vss skavo_cell
-xcell32 tap32 inp inn vcm read32 read32b xp xn op on vdd vss skavo_cell
+xcell1 tap1 inp inn vcm read1 read1b xp xn op on park vsw vdd vss skavo_cell
+xcell2 tap2 inp inn vcm read2 read2b xp xn op on park vsw vdd vss skavo_cell
+xcell3 tap3 inp inn vcm read3 read3b xp xn op on park vsw vdd vss skavo_cell
+xcell4 tap4 inp inn vcm read4 read4b xp xn op on park vsw vdd vss skavo_cell
+xcell5 tap5 inp inn vcm read5 read5b xp xn op on park vsw vdd vss skavo_cell
+xcell6 tap6 inp inn vcm read6 read6b xp xn op on park vsw vdd vss skavo_cell
+xcell7 tap7 inp inn vcm read7 read7b xp xn op on park vsw vdd vss skavo_cell
+xcell8 tap8 inp inn vcm read8 read8b xp xn op on park vsw vdd vss skavo_cell
+xcell9 tap9 inp inn vcm read9 read9b xp xn op on park vsw vdd vss skavo_cell
+xcell10 tap10 inp inn vcm read10 read10b xp xn op on park vsw vdd vss skavo_cell
+xcell11 tap11 inp inn vcm read11 read11b xp xn op on park vsw vdd vss skavo_cell
+xcell12 tap12 inp inn vcm read12 read12b xp xn op on park vsw vdd vss skavo_cell
+xcell13 tap13 inp inn vcm read13 read13b xp xn op on park vsw vdd vss skavo_cell
+xcell14 tap14 inp inn vcm read14 read14b xp xn op on park vsw vdd vss skavo_cell
+xcell15 tap15 inp inn vcm read15 read15b xp xn op on park vsw vdd vss skavo_cell
+xcell16 tap16 inp inn vcm read16 read16b xp xn op on park vsw vdd vss skavo_cell
+xcell17 tap17 inp inn vcm read17 read17b xp xn op on park vsw vdd vss skavo_cell
+xcell18 tap18 inp inn vcm read18 read18b xp xn op on park vsw vdd vss skavo_cell
+xcell19 tap19 inp inn vcm read19 read19b xp xn op on park vsw vdd vss skavo_cell
+xcell20 tap20 inp inn vcm read20 read20b xp xn op on park vsw vdd vss skavo_cell
+xcell21 tap21 inp inn vcm read21 read21b xp xn op on park vsw vdd vss skavo_cell
+xcell22 tap22 inp inn vcm read22 read22b xp xn op on park vsw vdd vss skavo_cell
+xcell23 tap23 inp inn vcm read23 read23b xp xn op on park vsw vdd vss skavo_cell
+xcell24 tap24 inp inn vcm read24 read24b xp xn op on park vsw vdd vss skavo_cell
+xcell25 tap25 inp inn vcm read25 read25b xp xn op on park vsw vdd vss skavo_cell
+xcell26 tap26 inp inn vcm read26 read26b xp xn op on park vsw vdd vss skavo_cell
+xcell27 tap27 inp inn vcm read27 read27b xp xn op on park vsw vdd vss skavo_cell
+xcell28 tap28 inp inn vcm read28 read28b xp xn op on park vsw vdd vss skavo_cell
+xcell29 tap29 inp inn vcm read29 read29b xp xn op on park vsw vdd vss skavo_cell
+xcell30 tap30 inp inn vcm read30 read30b xp xn op on park vsw vdd vss skavo_cell
+xcell31 tap31 inp inn vcm read31 read31b xp xn op on park vsw vdd vss skavo_cell
+xcell32 tap32 inp inn vcm read32 read32b xp xn op on park vsw vdd vss skavo_cell
 
 * reset dummy, at the amplifier end of the bus
 xdummy rst rstb short shortb vcm xp xn op on vdd vss skavo_dummy

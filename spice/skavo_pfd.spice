@@ -1,12 +1,16 @@
 * skavo_pfd: reset flip-flop detector on falling edges, with skip flip-flop
-.subckt skavo_pfd ref fb hold up upb dn dnb vdd vss
+.subckt skavo_pfd ref fb hold park up upb dn dnb vsw vdd vss
 
 * detector buffers, the first inverter being the tap inverter
+* The tap inverters sit on the line's switched rail. Their outputs leave it, so park clamps them low
+* (minimum nfets, they only hold the node against the off rail's leakage).
 XMRN refi ref vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMRP refi ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRP refi ref vsw vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC refi park vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrefbuf refi vss vss vdd vdd refclk sky130_fd_sc_hd__buf_1
 XMFN fbi fb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMFP fbi fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFP fbi fb vsw vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFC fbi park vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfbbuf fbi vss vss vdd vdd fbclk sky130_fd_sc_hd__buf_1
 
 * hold and skip

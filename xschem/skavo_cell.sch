@@ -14,13 +14,15 @@ C {devices/iopin.sym} -600 -760 0 0 {name=p7 lab=xp}
 C {devices/iopin.sym} -600 -720 0 0 {name=p8 lab=xn}
 C {devices/iopin.sym} -600 -680 0 0 {name=p9 lab=op}
 C {devices/iopin.sym} -600 -640 0 0 {name=p10 lab=on}
+C {devices/ipin.sym} -600 -620 0 0 {name=p13 lab=park}
+C {devices/iopin.sym} -600 -610 0 0 {name=p14 lab=vsw}
 C {devices/iopin.sym} -600 -600 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -600 -560 0 0 {name=p12 lab=vss}
 T {write driver} -200 -1050 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MP1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -670 0 0 {name=l1 lab=wrb}
 C {lab_pin.sym} -20 -700 0 0 {name=l2 lab=wr}
-C {lab_pin.sym} 20 -730 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 -730 0 0 {name=l3 lab=vsw}
 C {lab_pin.sym} 20 -700 0 0 {name=l4 lab=vdd}
 T {tap inverter, fixed by the line's tap load} 40 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MN1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -31,7 +33,7 @@ C {lab_pin.sym} 20 -400 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=MP2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -670 0 0 {name=l9 lab=bp}
 C {lab_pin.sym} 380 -700 0 0 {name=l10 lab=wrb}
-C {lab_pin.sym} 420 -730 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 420 -730 0 0 {name=l11 lab=vsw}
 C {lab_pin.sym} 420 -700 0 0 {name=l12 lab=vdd}
 T {drives both bottom-plate switches} 440 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MN2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -42,7 +44,7 @@ C {lab_pin.sym} 420 -400 0 0 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=MP3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -670 0 0 {name=l17 lab=tgp}
 C {lab_pin.sym} 780 -700 0 0 {name=l18 lab=bp}
-C {lab_pin.sym} 820 -730 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 820 -730 0 0 {name=l19 lab=vsw}
 C {lab_pin.sym} 820 -700 0 0 {name=l20 lab=vdd}
 T {bp to tgp to tgn in series, so the gates open after bp falls} 840 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MN3 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -53,7 +55,7 @@ C {lab_pin.sym} 820 -400 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MP4 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -670 0 0 {name=l25 lab=tgn}
 C {lab_pin.sym} 1180 -700 0 0 {name=l26 lab=tgp}
-C {lab_pin.sym} 1220 -730 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 1220 -730 0 0 {name=l27 lab=vsw}
 C {lab_pin.sym} 1220 -700 0 0 {name=l28 lab=vdd}
 T {about 70 fF of lvt gate on tgn} 1240 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=MN4 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -211,3 +213,22 @@ C {lab_pin.sym} 2000 1930 0 0 {name=l136 lab=vss}
 C {devices/capa.sym} 2400 1900 0 0 {name=CW7 m=1 value=1f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 2400 1870 0 0 {name=l137 lab=nbot}
 C {lab_pin.sym} 2400 1930 0 0 {name=l138 lab=vss}
+T {power-down clamps} 2800 -1050 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -800 0 0 {name=MCBP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -830 0 0 {name=lc0a lab=bp}
+C {lab_pin.sym} 2780 -800 0 0 {name=lc0b lab=park}
+C {lab_pin.sym} 2820 -770 0 0 {name=lc0c lab=vss}
+C {lab_pin.sym} 2820 -800 0 0 {name=lc0d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -500 0 0 {name=MCTGP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -530 0 0 {name=lc1a lab=tgp}
+C {lab_pin.sym} 2780 -500 0 0 {name=lc1b lab=park}
+C {lab_pin.sym} 2820 -470 0 0 {name=lc1c lab=vss}
+C {lab_pin.sym} 2820 -500 0 0 {name=lc1d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -200 0 0 {name=MCTGN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -230 0 0 {name=lc2a lab=tgn}
+C {lab_pin.sym} 2780 -200 0 0 {name=lc2b lab=park}
+C {lab_pin.sym} 2820 -170 0 0 {name=lc2c lab=vss}
+C {lab_pin.sym} 2820 -200 0 0 {name=lc2d lab=vss}
+T {Minimum size: each only holds its node against the off rail's leakage.} 2840 -860 0 0 0.2 0.2 {}
+T {Clamped low, never high: a high clamp feeds vsw back through the driver's pfet.} 2840 -830 0 0 0.2 0.2 {}
+T {write driver on vsw, n-wells on vdd} -200 -1090 0 0 0.2 0.2 {}

@@ -8,10 +8,11 @@ C {ipin.sym} -400 -400 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -340 0 0 {name=p2 lab=out}
 C {ipin.sym} -400 -280 0 0 {name=p3 lab=vctrl}
 C {ipin.sym} -400 -220 0 0 {name=p4 lab=vctrlp}
+C {iopin.sym} -400 -190 0 0 {name=p7 lab=vsw}
 C {iopin.sym} -400 -160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MSPA L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=vsw}
 C {lab_pin.sym} 20 -270 0 0 {name=l2 lab=pa}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=vctrlp}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdd}
@@ -35,7 +36,7 @@ C {lab_pin.sym} -20 150 0 0 {name=l15 lab=vctrl}
 C {lab_pin.sym} 20 150 0 0 {name=l16 lab=vss}
 T {N starve: 1 ns near vctrl 1.3 V at tt, sigma Vt about 5 mV} 60 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MSPB L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -330 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 720 -330 0 0 {name=l17 lab=vsw}
 C {lab_pin.sym} 720 -270 0 0 {name=l18 lab=pb}
 C {lab_pin.sym} 680 -300 0 0 {name=l19 lab=vctrlp}
 C {lab_pin.sym} 720 -300 0 0 {name=l20 lab=vdd}
@@ -59,7 +60,7 @@ C {lab_pin.sym} 680 150 0 0 {name=l31 lab=vctrl}
 C {lab_pin.sym} 720 150 0 0 {name=l32 lab=vss}
 T {N starve: 1 ns near vctrl 1.3 V at tt, sigma Vt about 5 mV} 760 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -150 0 0 {name=MDP1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -180 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 1520 -180 0 0 {name=l33 lab=vsw}
 C {lab_pin.sym} 1520 -120 0 0 {name=l34 lab=dummy1}
 C {lab_pin.sym} 1480 -150 0 0 {name=l35 lab=mid}
 C {lab_pin.sym} 1520 -150 0 0 {name=l36 lab=vdd}
@@ -71,7 +72,7 @@ C {lab_pin.sym} 1480 0 0 0 {name=l39 lab=mid}
 C {lab_pin.sym} 1520 0 0 0 {name=l40 lab=vss}
 T {tap inverter copy} 1560 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -150 0 0 {name=MDP2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 -180 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 2020 -180 0 0 {name=l41 lab=vsw}
 C {lab_pin.sym} 2020 -120 0 0 {name=l42 lab=dummy2}
 C {lab_pin.sym} 1980 -150 0 0 {name=l43 lab=mid}
 C {lab_pin.sym} 2020 -150 0 0 {name=l44 lab=vdd}
@@ -87,4 +88,5 @@ C {lab_pin.sym} 1500 220 0 0 {name=l49 lab=mid}
 C {lab_pin.sym} 1500 280 0 0 {name=l50 lab=vss}
 T {tap wire estimate copy} 1540 230 0 0 0.2 0.2 {}
 T {Two identical starved inverters: every edge passes one N-starved and one P-starved transition} -400 -520 0 0 0.2 0.2 {}
+T {Sources on the switched rail vsw, every n-well on vdd} -400 -460 0 0 0.2 0.2 {}
 T {The inner node carries a copy of the tap load (two tap inverters and the wire), so rise equals fall} -400 -490 0 0 0.2 0.2 {}
