@@ -130,9 +130,12 @@ doc/datasheet.rst.
      - A clamp that holds a switched-rail output high back-feeds the rail through the pfet that
        drives it.
      - Serious
-     - Not built yet: the switched rail, with every net leaving it clamped low and every pfet well
-       on ``vdd``.
-     - ``pd`` at ff_hot (22.2 uA, row open).
+     - Two switched rails behind hvt headers opened by ``park``: one for the line, its tap loads, the
+       launcher's gate and replica stages, the detector's tap inverters and the vctrlp replica, one
+       for the cells' write drivers. Every net that leaves a rail is clamped low by ``park`` (the
+       detector's tap inverter outputs, each cell's bottom-plate and write-gate drives) or ends in a
+       NOR with ``park`` (the launcher's end-of-pulse gate). Every pfet well stays on ``vdd``.
+     - ``pd`` at ff_hot: 0.17 uA analog, 0.85 uA with the logic, the rails at 0.23 and 0.07 V.
    * - D3
      - ``trigger``, ``pd`` and ``rst_n`` reached several flip-flops at once, so an edge not timed to
        ``clk_ref`` could split the state.
@@ -167,8 +170,9 @@ doc/datasheet.rst.
    * - D8
      - The launcher's retiming flip-flop had no reset, so a launch could come before the rail is up.
      - Minor
-     - Not built yet: the flip-flop is to be reset by ``park`` with the switched rail.
-     - ``wake``, once the rail is built.
+     - The retiming flip-flop is reset by ``park``, and the fire flip-flop is cleared through the NOR
+       of the end-of-pulse signal and ``park``.
+     - ``wake`` prints the line's rail at the first launch (``vsw_first_launch_v``).
    * - D9
      - An input above 1.2 V single-ended pushes the floating bottom plate below ground.
      - Minor

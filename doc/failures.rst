@@ -135,3 +135,49 @@ The macro bench with the loop started at lock ran to its end at tt in 4,727 CPU 
 measure failed, because its `save` list left out the supply node that the deck reads its logic
 threshold from. The node is saved now; the bench has not been rerun. At that cost, five runs do not
 fit a CI run beside the other benches, so the bench is kept in benches/macro.toml for now.
+
+Switched rail: the header's drop moved the line
+-----------------------------------------------
+The first cut of the power-down rail put the line and the write drivers behind hvt headers
+(pfet_01v8_hvt, 200 um in the line and 500 um in the array, L=0.15) and met the power-down row with
+0.905 uA at ff_hot. But the wake figure at tt went from 47 to 77 ps and the interval spread of the
+nominal tt run from 1.8 to 11.7 ps^2. The stages' P starving devices had their sources on the rail
+while vctrlp still came from a replica on ``vdd``, so every millivolt of header drop came off their
+gate drive. At lock they run about 0.28 V above threshold, and by square law a millivolt then makes
+a stage about 3 ps slower. The drop follows the line's activity (2.4 mV on average and 2.6 mV of ripple at
+tt, with the launcher's replica stages adding to it at the start of every pulse), so it did not cancel
+along the line. We moved vctrlp's replica onto the same rail, so vctrlp follows the drop and the
+starving current does not. With the same headers and 3.6 pF (line) and 7.2 pF (array) of MIM
+decoupling, the nominal tt spread is 0.90 ps^2 and ``pd`` reads 0.17 uA analog and 0.85 uA in all at
+ff_hot.
+
+Wake bench: the lock error came from the step control
+-----------------------------------------------------
+After the rail was built, the wake figure at tt read 96 ps, and 113 ps in a rerun of the same deck
+outside signoff. The period errors after lock were not steady but scattered by about 40 ps rms from
+period to period, with little correlation between neighbours. The scatter was the time step's, not
+the circuit's. These were the runs at tt, all with the rail built:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Lock error (worst after 1.6 us)
+     - Period errors after 1 us
+   * - none (default step, 1 ns limit)
+     - 96 ps, 113 ps in a rerun
+     - mean 53 ps, 38 ps rms
+   * - line header 1000 um instead of 200 um
+     - 95 ps
+     - mean 56 ps, 32 ps rms
+   * - step limited to 100 ps
+     - 53 ps
+     - mean 29 ps, 20 ps rms
+   * - step limited to 25 ps
+     - 38 ps
+     - 38 ps in every period
+
+The deck without the rail scattered too (18 ps rms at the default step, 26 ps rms at a 100 ps limit),
+so its 47 ps was partly luck. The wake bench now limits the step to 25 ps. A run costs about 500 CPU
+seconds instead of 280. The remaining 38 ps is the loop's static error, about 20 ps more than the
+mean of the scattered runs without the rail. We have not found where that difference comes from.

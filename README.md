@@ -43,7 +43,7 @@ reason; that list is printed at the end of every CI run.
 | First- and second-stage CM phase margins | 45 deg | 90.7 to 93.6 and 76.3 to 82.0 over the five corners | `loop`, CI run |
 | Offset left unsettled by the reset | 1% (own row) | 1.96 and 0.10 ss_cold, 3.83 and 1.06 fs_hot % in two mismatch samples (missed) | `settle`, CI run |
 | Wake-up lock error | 50 ps | 47 tt, 178 ss_cold, 83 ff_hot, 129 fs_hot ps; no value at sf_cold (missed) | `wake`, CI run |
-| Power-down current at ff_hot | 2 uA | 22.24 uA (missed): 21.56 analog, 0.68 logic from Liberty | `pd`, CI run |
+| Power-down current at ff_hot | 2 uA | 0.854 uA: 0.172 analog, 0.682 logic from Liberty; switched rails at 0.23 V (line) and 0.07 V (write drivers) | `pd`, signoff sim |
 | Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns | `overlap`, signoff sim |
 | Whole macro, 62.5 MHz sine SNDR | 40 dB at tt | no figure: one run at tt took 4,727 CPU s and its deck did not save the supply it measured against | `macro`, benches/macro.toml, outside CI |
 
