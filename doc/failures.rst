@@ -178,6 +178,6 @@ the circuit's. These were the runs at tt, all with the rail built:
      - 38 ps in every period
 
 The deck without the rail scattered too (18 ps rms at the default step, 26 ps rms at a 100 ps limit),
-so its 47 ps was partly luck. The wake bench now limits the step to 25 ps. A run costs about 500 CPU
-seconds instead of 280. The remaining 38 ps is the loop's static error, about 20 ps more than the
+so its 47 ps was partly luck. The wake bench now limits the step to 25 ps. A run costs 570 to 600 CPU
+seconds instead of about 280. The remaining 38 ps is the loop's static error, about 20 ps more than the
 mean of the scattered runs without the rail. We have not found where that difference comes from.

@@ -42,7 +42,9 @@ reason; that list is printed at the end of every CI run.
 | Main loop phase margin | 55 deg | 65.9 tt, 60.5 ss_cold, 67.6 ff_hot, 64.7 sf_cold, 64.8 fs_hot | `loop` on the leaf through its generated loop-broken view, CI run |
 | First- and second-stage CM phase margins | 45 deg | 90.7 to 93.6 and 76.3 to 82.0 over the five corners | `loop`, CI run |
 | Offset left unsettled by the reset | 1% (own row) | 1.96 and 0.10 ss_cold, 3.83 and 1.06 fs_hot % in two mismatch samples (missed) | `settle`, CI run |
-| Wake-up lock error | 50 ps | 47 tt, 178 ss_cold, 83 ff_hot, 129 fs_hot ps; no value at sf_cold (missed) | `wake`, CI run |
+| Wake-up lock error | 50 ps | 38 tt, 93 ss_cold ps (missed), with the switched rail and a 25 ps step | `wake`, signoff sim |
+| Wake-up lock error, before the rail | 50 ps | 47 tt, 178 ss_cold, 83 ff_hot, 129 fs_hot ps; no value at sf_cold (missed), default step | `wake`, CI run |
+| Line rail at the first launch | | 1.798 V tt (1.8 V supply), 1.618 V ss_cold (1.62 V), 54 ns after release | `wake`, signoff sim |
 | Power-down current at ff_hot | 2 uA | 0.854 uA: 0.172 analog, 0.682 logic from Liberty; switched rails at 0.23 V (line) and 0.07 V (write drivers) | `pd`, signoff sim |
 | Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns | `overlap`, signoff sim |
 | Whole macro, 62.5 MHz sine SNDR | 40 dB at tt | no figure: one run at tt took 4,727 CPU s and its deck did not save the supply it measured against | `macro`, benches/macro.toml, outside CI |
@@ -54,7 +56,7 @@ CPU time a run, measured at tt on a loaded machine: `intervals` about 43 s (one 
 bypass and trtol=7, checked against reltol=1e-4 to within 1.8 ps^2 and 0.0012 of width ratio),
 `readback` 335 to 363 s at trtol=3 (checked on four reads against reltol=1e-4: read values within
 0.25 mV, 0.02 mV between cells; trtol=7 moved them by 1.1 mV and is not used), `macro` 4,727 s,
-`wake` about 6 minutes, `settle`, `loop` and `pd` about a minute each (every deck prints its own). The macro's five runs do not fit a CI run beside the
+`wake` about 10 minutes at its 25 ps step, `settle`, `loop` and `pd` about a minute each (every deck prints its own). The macro's five runs do not fit a CI run beside the
 rest, so that bench stays in benches/macro.toml until it is cheaper, and its rows are open.
 
 ## Use
