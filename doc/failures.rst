@@ -181,3 +181,13 @@ The deck without the rail scattered too (18 ps rms at the default step, 26 ps rm
 so its 47 ps was partly luck. The wake bench now limits the step to 25 ps. A run costs 570 to 600 CPU
 seconds instead of about 280. The remaining 38 ps is the loop's static error, about 20 ps more than the
 mean of the scattered runs without the rail. We have not found where that difference comes from.
+
+Intervals bench: two mismatch samples do not compare across netlists
+--------------------------------------------------------------------
+With the switched rail, the mean of two mismatch samples of the interval spread went from 256 to 565
+ps^2 at tt and from 290 to 568 ps^2 at ss_cold, while the nominal tt run went down from 1.8 to 0.90
+ps^2. The kit draws each device's mismatch in netlist order, so every device added ahead of the line
+(the headers, the launcher's reset inverter) hands the stages other draws. To check this we added one
+unconnected nfet at the top of the deck without the rail: sample 1 went from 274 to 461 ps^2 and its
+width ratio from 0.910 to 0.870. Two samples therefore say little about a change that adds devices.
+The 40-sample means of ``make mc`` are the comparison, and they have not been rerun with the rail.

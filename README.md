@@ -34,10 +34,13 @@ reason; that list is printed at the end of every CI run.
 |---|---|---|---|
 | Sampling interval spread | 900 ps^2 | mean of 40 mismatch samples: 466 tt, 519 ss_cold, 712 ff_hot, 549 sf_cold, 450 fs_hot ps^2 | `intervals`, CI run |
 | Pulse survival at ss_cold | 0.70 | 0.855 lowest of 40 mismatch samples | `intervals`, CI run |
+| Interval spread with the switched rail | 900 ps^2 | nominal 0.90 tt ps^2 (1.8 before the rail); mean of 2 mismatch samples 565 tt, 568 ss_cold ps^2, lowest width ratio 0.954 tt, 0.971 ss_cold; the 40-sample runs are not redone | `intervals`, signoff sim |
 | Read-back gain error | 3% | 0.78 tt, 1.51 ss_cold, 0.89 ff_hot, 0.97 sf_cold, 1.04 fs_hot %, worst of five samples | `readback`, CI run |
 | Read-back offset | 6 mV | 1.81 tt, 2.73 ss_cold, 1.99 ff_hot, 1.85 sf_cold, 1.75 fs_hot mV, worst of five samples | `readback`, CI run |
 | Read-back gain spread | 0.5% | 0.043 tt, 0.186 ss_cold, 0.053 ff_hot, 0.116 sf_cold, 0.078 fs_hot %, worst of five samples | `readback`, CI run |
 | Read-back offset spread | 2 mV | 0.38 tt, 0.63 ss_cold, 0.44 ff_hot, 0.40 sf_cold, 0.32 fs_hot mV, worst of five samples | `readback`, CI run |
+| Read-back with the switched rail | 3%, 6 mV, 0.5%, 2 mV | gain error 0.78 and 0.83 %, offset 1.61 and 3.77 mV, gain spread 0.037 and 0.040 %, offset spread 0.27 and 0.38 mV in 2 mismatch samples at tt (the array's added devices move the draws, so these are other instances than the CI run's) | `readback`, signoff sim |
+| Settling, overlap and write path with the rail | | settling 35.5 ns, select gaps 2.11 and 4.52 ns, write time constant 0.049 ns at 0.85 V, all tt | `settle`, `overlap`, `write_path`, signoff sim |
 | Readout settling to 0.5% | 90 ns | 35.5 tt, 39.9 ss_cold, 37.3 ff_hot, 33.6 sf_cold, 42.8 fs_hot ns | `settle`, CI run |
 | Main loop phase margin | 55 deg | 65.9 tt, 60.5 ss_cold, 67.6 ff_hot, 64.7 sf_cold, 64.8 fs_hot | `loop` on the leaf through its generated loop-broken view, CI run |
 | First- and second-stage CM phase margins | 45 deg | 90.7 to 93.6 and 76.3 to 82.0 over the five corners | `loop`, CI run |
