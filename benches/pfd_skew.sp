@@ -20,13 +20,13 @@ XMbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.5
 
 * locked control voltage: four loaded stages on the real replica, the third measured
 vlock vctrl 0 {vlock}
-Xreplica vctrl pd vctrlp vdd 0 skavo_replica
+Xreplica vctrl pd vctrlp vdd vdd 0 skavo_replica
 vstg stgsrc 0 pulse(0 {vdd} 1n 100p 100p 3n 32n)
 Xbstg stgsrc 0 0 vdd vdd stgin sky130_fd_sc_hd__buf_2
-Xs0 stgin t0 vctrl vctrlp vdd 0 skavo_stage
-Xs1 t0 t1 vctrl vctrlp vdd 0 skavo_stage
-Xs2 t1 t2 vctrl vctrlp vdd 0 skavo_stage
-Xs3 t2 t3 vctrl vctrlp vdd 0 skavo_stage
+Xs0 stgin t0 vctrl vctrlp vdd vdd 0 skavo_stage
+Xs1 t0 t1 vctrl vctrlp vdd vdd 0 skavo_stage
+Xs2 t1 t2 vctrl vctrlp vdd vdd 0 skavo_stage
+Xs3 t2 t3 vctrl vctrlp vdd vdd 0 skavo_stage
 .subckt tapload t vdd vss
 xn1 o1 t vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xp1 o1 t vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,7 +48,7 @@ Xbfb fbsrc 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 Xbhold holdsrc 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 
 * the pump drives its own loop capacitor, so the charge of a comparison is read as a step of loop
-Xpfd ref fb hold vctrl up upb dn dnb vdd 0 skavo_pfd
+Xpfd ref fb hold vctrl pd up upb dn dnb vdd vdd 0 skavo_pfd
 Xpump up dn upb dnb pd vbn vbp loop vdd 0 skavo_pump
 .ic v(loop)={vlock}
 

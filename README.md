@@ -34,6 +34,7 @@ reason; that list is printed at the end of every CI run.
 |---|---|---|---|
 | Sampling interval spread | 900 ps^2 | mean of 40 mismatch samples: 466 tt, 519 ss_cold, 712 ff_hot, 549 sf_cold, 450 fs_hot ps^2 | `intervals`, CI run |
 | Pulse survival at ss_cold | 0.70 | 0.855 lowest of 40 mismatch samples | `intervals`, CI run |
+| Interval spread with the switched rail | 900 ps^2 | nominal 0.90 tt ps^2 (1.8 before the rail); mean of 2 mismatch samples 565 tt, 568 ss_cold ps^2, lowest width ratio 0.954 tt, 0.971 ss_cold; the 40-sample runs are not redone | `intervals`, signoff sim |
 | Read-back gain error | 3% | 0.78 tt, 1.51 ss_cold, 0.89 ff_hot, 0.97 sf_cold, 1.04 fs_hot %, worst of five samples | `readback`, CI run |
 | Read-back offset | 6 mV | 1.81 tt, 2.73 ss_cold, 1.99 ff_hot, 1.85 sf_cold, 1.75 fs_hot mV, worst of five samples | `readback`, CI run |
 | Read-back gain spread | 0.5% | 0.043 tt, 0.186 ss_cold, 0.053 ff_hot, 0.116 sf_cold, 0.078 fs_hot %, worst of five samples | `readback`, CI run |
@@ -46,7 +47,8 @@ reason; that list is printed at the end of every CI run.
 | Wake-up from an empty loop capacitor, pd low, rst_n released | 50 ps | 58 tt ps (missed); park refills vctrl and the loop locks at the same period as `wake` | `wake_empty`, signoff sim |
 | Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 1.4 tt, 0.7 ss_cold, 3.2 ff_hot, 3.2 sf_cold, 2.2 fs_hot % worst over the range | `pump`, signoff sim |
 | Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 207 tt, 262 ss_cold, 186 ff_hot, 290 sf_cold, 177 fs_hot ps (missed at the two hot corners); static error 1.6, 13, 34, 12, 13 ps (missed at ff_hot) | `pfd_skew`, signoff sim |
-| Power-down current at ff_hot | 2 uA | 22.24 uA (missed): 21.56 analog, 0.68 logic from Liberty | `pd`, CI run |
+| Line rail at the first launch | | 1.798 V tt (1.8 V supply), 1.618 V ss_cold (1.62 V), 54 ns after release | `wake`, signoff sim |
+| Power-down current at ff_hot | 2 uA | 0.854 uA: 0.172 analog, 0.682 logic from Liberty; switched rails at 0.23 V (line) and 0.07 V (write drivers) | `pd`, signoff sim |
 | Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns | `overlap`, signoff sim |
 | Whole macro, 62.5 MHz sine SNDR | 40 dB at tt | no figure: one run at tt took 4,727 CPU s and its deck did not save the supply it measured against | `macro`, benches/macro.toml, outside CI |
 
@@ -57,7 +59,7 @@ CPU time a run, measured at tt on a loaded machine: `intervals` about 43 s (one 
 bypass and trtol=7, checked against reltol=1e-4 to within 1.8 ps^2 and 0.0012 of width ratio),
 `readback` 335 to 363 s at trtol=3 (checked on four reads against reltol=1e-4: read values within
 0.25 mV, 0.02 mV between cells; trtol=7 moved them by 1.1 mV and is not used), `macro` 4,727 s,
-`wake` about 6 minutes, `settle`, `loop` and `pd` about a minute each (every deck prints its own). The macro's five runs do not fit a CI run beside the
+`wake` about 10 minutes at its 25 ps step, `settle`, `loop` and `pd` about a minute each (every deck prints its own). The macro's five runs do not fit a CI run beside the
 rest, so that bench stays in benches/macro.toml until it is cheaper, and its rows are open.
 
 ## Use
