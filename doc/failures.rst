@@ -336,3 +336,21 @@ ps^2. The kit draws each device's mismatch in netlist order, so every device add
 unconnected nfet at the top of the deck without the rail: sample 1 went from 274 to 461 ps^2 and its
 width ratio from 0.910 to 0.870. Two samples therefore say little about a change that adds devices.
 The 40-sample means of ``make mc`` are the comparison, and they have not been rerun with the rail.
+
+Macro bench: every clock edge counted twice
+-------------------------------------------
+The whole-macro runs never read out 32 cells. In a run at tt with the control signals saved, the
+amplifier's reset toggled every period instead of one period in four, each select lasted two periods
+and ``valid`` came irregularly, while the same sequencer in Icarus alone, on an ideal clock, read all
+32 cells. The input bridge of the d_cosim sequencer had two thresholds (30% and 70% of the supply) and
+passed an unknown state between them, and Verilog counts both 0 to x and x to 1 as rising edges, so
+every flip-flop was clocked twice on each edge of ``clk_ref``. The bridge now has one threshold at
+half the supply.
+
+Macro bench: the readout cost as much as the running line
+---------------------------------------------------------
+A run with the loop started at lock took 4,727 CPU s at tt, and most of it went to the 4.1 us of
+readout, where the 62.5 MHz sine kept the time step short although no cell was writing. With the sine
+held once its window is written, the readout costs about 20 points a read. The sequencer's wake count
+in the bench was cut from 16 to 4 periods, which the loop, started at each corner's locked vctrl,
+does not need more of.

@@ -1,7 +1,9 @@
 * Skavo macro: analog core with the sequencer, which runs in Icarus through d_cosim.
 * The deck defines the model skavo_seq (d_cosim, ivlng) with the path of the compiled sequencer.
 
-.model skavo_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+* One threshold: between two, the bridge passes an unknown state, and Verilog takes both 0 to x and
+* x to 1 as rising edges, so every flip-flop would be clocked twice on each clock edge.
+.model skavo_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model skavo_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1e-15
 
 .subckt skavo vdd vss inp inn vcm iref outp outn clk_ref rst_n pd trigger ready valid
