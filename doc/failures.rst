@@ -347,10 +347,11 @@ passed an unknown state between them, and Verilog counts both 0 to x and x to 1 
 every flip-flop was clocked twice on each edge of ``clk_ref``. The bridge now has one threshold at
 half the supply.
 
-Macro bench: the readout cost as much as the running line
----------------------------------------------------------
-A run with the loop started at lock took 4,727 CPU s at tt, and most of it went to the 4.1 us of
-readout, where the 62.5 MHz sine kept the time step short although no cell was writing. With the sine
-held once its window is written, the readout costs about 20 points a read. The sequencer's wake count
-in the bench was cut from 16 to 4 periods, which the loop, started at each corner's locked vctrl,
-does not need more of.
+Macro bench: the line ran again during the readout
+--------------------------------------------------
+A run with the loop started at lock took 4,727 CPU s at tt. Counting the time points along later runs
+showed the readout itself cheap (about 20 points a read) until about 2 us after the capture, and the
+running line's rate (about 140 points a period) from then on. With every clock edge counted twice
+(above), the sequencer finished its 128 readout periods in 64, resumed, and ran the line again for the
+rest of the run. The bench also holds the input sine once its window is written and starts the loop
+at each corner's locked vctrl with a wake count of 4 periods, so the line runs for about 230 ns.
