@@ -31,7 +31,7 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * Full-scale differential sine around 0.6 V, 50 ohm each side. It stops moving once the window has
-* been written, because tracking it through the 4 us readout cost more than the rest of the run.
+* been written, so that the readout's time step is set by the readout alone.
 bsp srcp 0 v=0.6+amp*sin(2*pi*fin*min(time, hold_from)+pi/6)
 bsn srcn 0 v=0.6-amp*sin(2*pi*fin*min(time, hold_from)+pi/6)
 rsp srcp inp 50
