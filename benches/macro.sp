@@ -80,7 +80,7 @@ let outd = v(outp) - v(outn)
 let k = 1
 while k <= 32
   meas tran sample find outd when v(valid)=$&vh fall=$&k
-  echo "sample = $&sample"
+  echo "cell_sample = $&sample"
   let k = k + 1
 end
 
