@@ -65,7 +65,7 @@ rest, so that bench stays in benches/macro.toml until it is cheaper, and its row
 ## Use
 
 ```
-make typ     # whole macro at 1.8 V and 27 C from lock: sine capture, readout of all 32 cells
+make typ     # whole macro at 1.8 V and 27 C from power-down release: pulse and sine captures, both read out, doc/typ_captures.png
 make test    # the project's own tests, then signoff run on every configuration in signoff/, then the pending list
 make mc      # the mismatch rows of the line and the array at their corners and samples
 ```
