@@ -355,3 +355,94 @@ running line's rate (about 140 points a period) from then on. With every clock e
 (above), the sequencer finished its 128 readout periods in 64, resumed, and ran the line again for the
 rest of the run. The bench also holds the input sine once its window is written and starts the loop
 at each corner's locked vctrl with a wake count of 4 periods, so the line runs for about 230 ns.
+
+Wake-up lock error: the loop gain over the corners
+--------------------------------------------------
+Attempt 2 was the switched rail with the timer detector and a 25 ps step in ``wake``: the row read 6 ps at tt, 14 at ss_cold, 51 at
+ff_hot, 12 at sf_cold and 10 at fs_hot, and the bench's estimate of the loop gain g was 1.02, 0.28,
+2.75, 0.52 and 0.44. A gain ten times larger at ff_hot than at ss_cold pointed at the pump, but the
+pump is not the cause. Its currents barely move over vctrl 1.00 to 1.10 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Up (uA)
+     - Down (uA)
+   * - tt
+     - 11.05
+     - 10.90
+   * - ss_cold
+     - 8.55
+     - 8.59
+   * - ff_hot
+     - 11.56
+     - 11.20
+   * - sf_cold
+     - 10.33
+     - 10.64
+   * - fs_hot
+     - 10.16
+     - 9.94
+
+Each figure holds within 0.3% over the range, so the current spreads only 1.35 to 1 and the small-signal
+gain I Kd / C stays near 0.3 to 0.55. The 2.75 at ff_hot is no limit cycle. The bench takes g from the
+first period within 400 ps of the final error, and at ff_hot that is an overshoot (-202, +219, +247,
++153, +22, -46 ps) after which the error settles smoothly at -50 ps. The overshoot came from the vctrlp
+replica. Its diode holds the 4.3 pF of P starving gates, and a 5 mV step on vctrl moved vctrlp with a
+time constant of 27 ns at ff_hot and 18 ns at ss_cold, so while vctrl fell quickly during acquisition
+the P half of the line kept slowing it for almost another period. The row's 51 ps at ff_hot is the
+static error that remains after lock.
+
+Attempt 3 made the replica three times as strong (N copy 6/2 um, P diode 48/2 um, power-down switch
+30/0.15 um), which gives 10 ns at ff_hot and 7 ns at ss_cold for about 50 uA more at ff_hot. The pump's
+up source went from 10.5 to 10 um, the diode's own width, because the up side ran 3% strong at ff_hot
+where the loop locked 50 ps fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (wake)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - lock error, attempt 3 (ps)
+     - 14
+     - 35
+     - 48
+     - 8
+     - 18
+   * - g
+     - 0.56
+     - 0.29
+     - 0.81
+     - 0.46
+     - 0.38
+   * - lock period
+     - 21
+     - 31
+     - 19
+     - 22
+     - 25
+
+After the change the pump gives 11.04 uA up and 11.20 uA down at ff_hot (mismatch -1.8% worst over
+1.00 to 1.10 V) and 8.16 uA up and 8.59 uA down at ss_cold (-5.3%). ``pfd_skew`` at ff_hot gives an
+overlap of 189 ps and a static error of 21.7 ps (34.2 ps before), with up and down windows of 236 and
+224 ps. At ss_cold it gives 264 ps and 32.0 ps (13 ps before), windows
+of 359 and 339 ps, so the smaller up source now takes ss_cold past the detector's 30 ps.
+
+The overshoot is gone at every corner (ff_hot now reads -336, -103, -37, -32 ps and creeps to -48 ps),
+and the ss_cold lock is as fast as before. The row is met, but only by 2 ps at ff_hot. The trim of the
+up source moved ff_hot by 2 ps only and ss_cold by 21 ps, so the ff_hot error does not come from the
+pump currents. The detector and pump alone now account for about 22 ps of it, and the remaining
+26 ps or so comes from the loop's surroundings in the wake deck (the line, the launcher and the tap
+inverters on the switched rail), which ``pfd_skew`` does not contain. We have not found that part yet. At fs_hot the error was still creeping by
+about 1 ps every 4 periods at the end of the run.
+
+Attempt 3 is not in the design. Its replica draws 77 uA at tt instead of 23 uA (an operating point at
+the locked vctrl), 97 uW more, and the macro run at tt gave 1.414 mW of active power (1.206 mW analog
+while running and the sequencer's 0.208 mW bound), so the row would reach about 1.51 mW against 1.5 mW.
+The replica's speed is set by its current against the 4.3 pF of P starving gates, so a faster vctrlp
+needs either less gate on vctrlp or a driver that does not carry its full current all the time.
