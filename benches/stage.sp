@@ -55,8 +55,13 @@ while k < 6
   if k = 0
     let vn = $vnow + 0.05
   else
-    let slope = (tf - $dprev)/($vnow - $vprev)
-    let vn = $vnow + (1e-9 - tf)/slope
+    * a converged search stops moving, which would leave the slope 0/0
+    let dv = $vnow - $vprev
+    let vn = $vnow
+    if abs(dv) > 1e-6
+      let slope = (tf - $dprev)/dv
+      let vn = $vnow + (1e-9 - tf)/slope
+    end
   end
   if vn > v(vdd)[0]
     let vn = v(vdd)[0]

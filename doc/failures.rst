@@ -446,3 +446,9 @@ the locked vctrl), 97 uW more, and the macro run at tt gave 1.414 mW of active p
 while running and the sequencer's 0.208 mW bound), so the row would reach about 1.51 mW against 1.5 mW.
 The replica's speed is set by its current against the 4.3 pF of P starving gates, so a faster vctrlp
 needs either less gate on vctrlp or a driver that does not carry its full current all the time.
+
+Stage bench: a converged search divided by zero
+-----------------------------------------------
+At the crossing of slow devices with low resistors and capacitors (ss, 1.62 V, -20 C) the stage
+bench's secant search hit 1 ns exactly, stopped moving, and its next slope was 0/0, so the run
+failed. The search now keeps its value once two steps agree.
