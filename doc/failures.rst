@@ -452,3 +452,16 @@ Stage bench: a converged search divided by zero
 At the crossing of slow devices with low resistors and capacitors (ss, 1.62 V, -20 C) the stage
 bench's secant search hit 1 ns exactly, stopped moving, and its next slope was 0/0, so the run
 failed. The search now keeps its value once two steps agree.
+
+Storage row: the first drawing read back far off
+------------------------------------------------
+A first drawing of the 32 cells, the dummy cell and the read bus in Magic (for the cell before its
+switched rail) was DRC clean and matched the schematic in netgen, but the read-back bench on its
+extraction gave gain errors of 6.1 to 6.6% and offsets of 39 to 42 mV at tt (two samples; 4.9 to
+6.5% and 33 to 37 mV at ss_cold), against 0.8% and 1.9 mV on the schematic. The extracted bus
+carries about 695 fF on each amplifier input and 1.3 pF on each output, against the 100 fF that
+the schematic estimates, and a bus bench saw 3.9% of an output step coupled to the inputs through
+the cells' devices. The select lines also coupled about 1.2 fF more into one bottom plate than the
+other (about 22 mV); a later track order cut that estimate to 0.4 fF but was not rerun. The drawing
+is not in the design: it has to follow the cell's switched rail first, and the read-back rows are
+still judged on the schematic with its estimated wire loads, which this run shows to be low.

@@ -62,6 +62,37 @@ bypass and trtol=7, checked against reltol=1e-4 to within 1.8 ps^2 and 0.0012 of
 `wake` about 10 minutes at its 25 ps step, `settle`, `loop` and `pd` about a minute each (every deck prints its own). The macro's five runs do not fit a CI run beside the
 rest, so that bench stays in benches/macro.toml until it is cheaper, and its rows are open.
 
+## Crossing corners
+
+Each block's shortest bench was run once, outside CI, at the corners where the ranges cross
+(`signoff sim benches/crossings.toml BENCH --corner C`, nominal devices unless a sample count is
+given): fast devices and 85 C at 1.62 V with low resistors and capacitors (ff_hot_lv), fast devices at
+1.98 V and 85 C against high resistors and capacitors (ff_rc_high), and slow devices at 1.62 V and
+-20 C against low resistors and capacitors (ss_rc_low). Slow and cold at 1.62 V is the ss_cold corner
+of every CI run.
+
+| Block, bench | Figure | ff_hot_lv | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|
+| Stage, `stage` | rise minus fall, ps | 8.3 | 7.9 | 2.0 (after the fix below) |
+| Line, `intervals` | interval spread, ps^2 / width ratio | 569 mean of 40 / 0.776 lowest | 0.57 / 0.960 nominal | 1.25 / 0.973 nominal |
+| Detector, `pfd_skew` | overlap / static error, ps | 212 / 14.9 | 186 / 34.1 | 262 / 12.9 |
+| Pump, `pump` | worst up against down current, % | 0.97 | 3.17 | 0.75 |
+| DLL, `wake` | lock error, ps | 25 | WAKE_RC | WAKE_SS |
+| Amplifier, `amp_op` | smallest saturation margin (tail, first stage), V | 0.47, 0.51 | 0.77, 0.82 | 0.21, 0.18 |
+| Amplifier, `loop` | read / reset / CM1 / CM2 phase margin, deg | 81.9 / 71.8 / 101.5 / 83.0 | 93.8 / 81.4 / 105.9 / 87.3 | 75.6 / 64.1 / 104.2 / 79.6 |
+| Amplifier, `settle` | settling, ns / offset left by the reset, % (2 samples) | 43.2 / 0.16 | 52.0 / 0.93 | 34.1 / 0.53 |
+| Cell, `write_path` | write time constant, ns | 0.085 | 0.035 | 0.180 |
+| Cell, `droop` | droop over the hold, mV | 0.063 | 0.055 | 0.062 |
+| Drivers, `overlap` | select gaps on / off, ns; edges after the reference edge, ns | 1.65 / 3.70; 3.5 to 7.5 | 2.63 / 5.62; 4.1 to 10.5 | 2.10 / 4.33; 5.2 to 10.4 |
+| Power-down, `pd` | current, uA | 0.84 | 1.00 | 0.68 |
+
+Three things stand out. The stage bench's vctrl search failed at ss_rc_low because it converged exactly
+and then divided by zero; the bench is mended. The detector's overlap (186 ps) and static error
+(34 ps) at ff_rc_high miss the design review's 200 to 300 ps and 30 ps, as at ff_hot. The drivers'
+last select or reset edge comes 10.5 ns (ff_rc_high) and 10.4 ns (ss_rc_low) after the reference
+edge, past the 3 to 8 ns that the SAR's hold time and the amplify phase were planned with; read
+settling (52 ns at ff_rc_high, counted from the select's edge) still ends more than 30 ns before `valid` falls. The last two are listed in `signoff/pending`.
+
 ## Use
 
 ```
