@@ -77,7 +77,7 @@ of every CI run.
 | Line, `intervals` | interval spread, ps^2 / width ratio | 569 mean of 40 / 0.776 lowest | 0.57 / 0.960 nominal | 1.25 / 0.973 nominal |
 | Detector, `pfd_skew` | overlap / static error, ps | 212 / 14.9 | 186 / 34.1 | 262 / 12.9 |
 | Pump, `pump` | worst up against down current, % | 0.97 | 3.17 | 0.75 |
-| DLL, `wake` | lock error, ps | 25 | WAKE_RC | WAKE_SS |
+| DLL, `wake` | lock error, ps | 25 | 54 | 15 |
 | Amplifier, `amp_op` | smallest saturation margin (tail, first stage), V | 0.47, 0.51 | 0.77, 0.82 | 0.21, 0.18 |
 | Amplifier, `loop` | read / reset / CM1 / CM2 phase margin, deg | 81.9 / 71.8 / 101.5 / 83.0 | 93.8 / 81.4 / 105.9 / 87.3 | 75.6 / 64.1 / 104.2 / 79.6 |
 | Amplifier, `settle` | settling, ns / offset left by the reset, % (2 samples) | 43.2 / 0.16 | 52.0 / 0.93 | 34.1 / 0.53 |
