@@ -86,12 +86,12 @@ of every CI run.
 | Drivers, `overlap` | select gaps on / off, ns; edges after the reference edge, ns | 1.65 / 3.70; 3.5 to 7.5 | 2.63 / 5.62; 4.1 to 10.5 | 2.10 / 4.33; 5.2 to 10.4 |
 | Power-down, `pd` | current, uA | 0.84 | 1.00 | 0.68 |
 
-Three things stand out. The stage bench's vctrl search failed at ss_rc_low because it converged exactly
+Four things stand out. The stage bench's vctrl search failed at ss_rc_low because it converged exactly
 and then divided by zero; the bench is mended. The detector's overlap (186 ps) and static error
 (34 ps) at ff_rc_high miss the design review's 200 to 300 ps and 30 ps, as at ff_hot. The drivers'
 last select or reset edge comes 10.5 ns (ff_rc_high) and 10.4 ns (ss_rc_low) after the reference
 edge, past the 3 to 8 ns that the SAR's hold time and the amplify phase were planned with; read
-settling (52 ns at ff_rc_high, counted from the select's edge) still ends more than 30 ns before `valid` falls. The last two are listed in `signoff/pending`.
+settling (52 ns at ff_rc_high, counted from the select's edge) still ends more than 30 ns before `valid` falls. The loop's lock error at ff_rc_high is 54 ps, as at ff_hot (51 ps), where the wake-up row is open. The last three are listed in `signoff/pending`.
 
 ## Use
 
