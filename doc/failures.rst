@@ -465,3 +465,13 @@ the cells' devices. The select lines also coupled about 1.2 fF more into one bot
 other (about 22 mV); a later track order cut that estimate to 0.4 fF but was not rerun. The drawing
 is not in the design: it has to follow the cell's switched rail first, and the read-back rows are
 still judged on the schematic with its estimated wire loads, which this run shows to be low.
+
+Intervals bench: the second pass at sf_cold started half switched
+-----------------------------------------------------------------
+In the CI run after the switched rails were built, 17 of the 40 sf_cold mismatch runs of
+``intervals`` printed no spread. In each, the first pass missed the 32 ns line sum and the second
+pass, at the corrected vctrl, computed an operating point with the line half switched: vctrlp at
+0.56 V instead of about 0.2 V and the detector's tap-16 inverter at 0.78 V. Tap 32 then fell before
+tap 0 and the pass found no edges. Holding the launcher's ``endb`` low in the operating point, the
+fix of the earlier false launch, does not cover this state. It is not repaired yet, and the row is
+open.
