@@ -32,35 +32,47 @@ reason; that list is printed at the end of every CI run.
 
 | Row or check | Limit | Figure | Run |
 |---|---|---|---|
-| Sampling interval spread | 900 ps^2 | mean of 40 mismatch samples: 466 tt, 519 ss_cold, 712 ff_hot, 549 sf_cold, 450 fs_hot ps^2 | `intervals`, CI run |
-| Pulse survival at ss_cold | 0.70 | 0.855 lowest of 40 mismatch samples | `intervals`, CI run |
-| Interval spread with the switched rail | 900 ps^2 | nominal 0.90 tt ps^2 (1.8 before the rail); mean of 2 mismatch samples 565 tt, 568 ss_cold ps^2, lowest width ratio 0.954 tt, 0.971 ss_cold; the 40-sample runs are not redone | `intervals`, signoff sim |
-| Read-back gain error | 3% | 0.78 tt, 1.51 ss_cold, 0.89 ff_hot, 0.97 sf_cold, 1.04 fs_hot %, worst of five samples | `readback`, CI run |
-| Read-back offset | 6 mV | 1.81 tt, 2.73 ss_cold, 1.99 ff_hot, 1.85 sf_cold, 1.75 fs_hot mV, worst of five samples | `readback`, CI run |
-| Read-back gain spread | 0.5% | 0.043 tt, 0.186 ss_cold, 0.053 ff_hot, 0.116 sf_cold, 0.078 fs_hot %, worst of five samples | `readback`, CI run |
-| Read-back offset spread | 2 mV | 0.38 tt, 0.63 ss_cold, 0.44 ff_hot, 0.40 sf_cold, 0.32 fs_hot mV, worst of five samples | `readback`, CI run |
-| Readout settling to 0.5% | 90 ns | 42.8 tt, 45.8 ss_cold, 47.6 fs_hot ns; ff_hot and sf_cold not rerun since the series Miller resistors | `settle`, signoff sim |
-| Main loop phase margin | 55 deg | 86.9 tt, 83.4 ss_cold; reset configuration 77.1 tt, 71.2 ss_cold | `loop` on the leaf through its generated loop-broken view, signoff sim |
-| First- and second-stage CM phase margins | 45 deg | 104.9 tt, 107.8 ss_cold and 82.6 tt, 85.1 ss_cold | `loop`, signoff sim |
-| Offset left unsettled by the reset | 1% (own row) | 0.44 and 0.55 ss_cold, 0.57 and 0.28 fs_hot, 0.09 and 0.21 tt % in two mismatch samples, against the bus after a held dummy phase | `settle`, signoff sim |
-| Wake-up lock error | 50 ps | 40 tt, 52 ss_cold, 140 ff_hot, 90 sf_cold, 42 fs_hot ps (missed at three corners); 68 ps at tt with the maximum step halved to 0.5 ns (missed, 28 ps apart) | `wake`, signoff sim; the halved step as plain ngspice on the same generated deck |
-| Wake-up from an empty loop capacitor, pd low, rst_n released | 50 ps | 58 tt ps (missed); park refills vctrl and the loop locks at the same period as `wake` | `wake_empty`, signoff sim |
+| Whole macro, 62.5 MHz sine SNDR | 40 dB at tt, 33 dB at every corner | 49.3 tt, 41.9 ss_cold, 51.7 ff_hot, 49.9 sf_cold, 44.2 fs_hot dB | `macro`, CI run |
+| Active power at tt | 1.5 mW | 1.415 mW: 1.206 analog while the line runs (0.638 while reading) and 0.208 for the sequencer, an upper bound from the tt Liberty with every pin switching each period | `macro`, CI run |
+| Sampling interval spread | 900 ps^2 | mean of 40 mismatch samples: 452 tt, 518 ss_cold, 705 ff_hot, 438 fs_hot ps^2; at sf_cold 17 of 40 runs gave no value (open, see `signoff/pending`), the other 23 average 535 ps^2 | `intervals`, CI run |
+| Pulse survival at ss_cold | 0.70 | 0.879 lowest of 40 mismatch samples | `intervals`, CI run |
+| Read-back gain error | 3% | 0.82 tt, 1.11 ss_cold, 0.89 ff_hot, 0.97 sf_cold, 1.03 fs_hot %, worst of five samples | `readback`, CI run |
+| Read-back offset | 6 mV | 3.78 tt, 4.12 ss_cold, 4.06 ff_hot, 3.86 sf_cold, 3.69 fs_hot mV, worst of five samples | `readback`, CI run |
+| Read-back gain spread | 0.5% | 0.048 tt, 0.180 ss_cold, 0.057 ff_hot, 0.107 sf_cold, 0.075 fs_hot %, worst of five samples | `readback`, CI run |
+| Read-back offset spread | 2 mV | 0.37 tt, 0.50 ss_cold, 0.43 ff_hot, 0.39 sf_cold, 0.33 fs_hot mV, worst of five samples | `readback`, CI run |
+| Readout settling to 0.5% | 90 ns | 42.8 tt, 45.8 ss_cold, 41.5 ff_hot, 40.3 sf_cold, 47.6 fs_hot ns | `settle`, CI run |
+| Main loop phase margin | 55 deg | 86.9 tt, 83.4 ss_cold, 83.3 ff_hot, 86.5 sf_cold, 82.6 fs_hot | `loop` on the leaf through its generated loop-broken view, CI run |
+| First- and second-stage CM phase margins | 45 deg | 101.2 to 107.8 and 81.1 to 86.6 over the five corners | `loop`, CI run |
+| Offset left unsettled by the reset | 1% (own row) | 0.13 and 0.56 ss_cold, 0.02 and 0.23 fs_hot %, two mismatch samples, against the bus after a held dummy phase | `settle`, CI run |
+| Wake-up lock error | 50 ps | 6 tt, 14 ss_cold, 51 ff_hot, 12 sf_cold, 10 fs_hot ps (open at ff_hot) | `wake`, CI run |
+| Power-down current at ff_hot | 2 uA | 0.999 uA: 0.317 analog, 0.682 logic leakage from the ff_100C_1v95 Liberty | `pd`, CI run |
+| Wake-up from an empty loop capacitor, pd low, rst_n released | 50 ps | 38 ps tt; other corners not run | `wake_empty`, signoff sim |
+| Line rail at the first launch | | 1.798 V tt, 1.618 V at the 1.62 V corners, 54 ns after release | `wake`, signoff sim |
+| Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 207 tt, 262 ss_cold, 186 ff_hot, 290 sf_cold, 177 fs_hot ps; static error 1.6, 13, 34, 12, 13 ps (both open at the hot corners) | `pfd_skew`, signoff sim |
 | Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 1.4 tt, 0.7 ss_cold, 3.2 ff_hot, 3.2 sf_cold, 2.2 fs_hot % worst over the range | `pump`, signoff sim |
-| Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 207 tt, 262 ss_cold, 186 ff_hot, 290 sf_cold, 177 fs_hot ps (missed at the two hot corners); static error 1.6, 13, 34, 12, 13 ps (missed at ff_hot) | `pfd_skew`, signoff sim |
-| Line rail at the first launch | | 1.798 V tt (1.8 V supply), 1.618 V ss_cold (1.62 V), 54 ns after release | `wake`, signoff sim |
-| Power-down current at ff_hot | 2 uA | 0.854 uA: 0.172 analog, 0.682 logic from Liberty; switched rails at 0.23 V (line) and 0.07 V (write drivers) | `pd`, signoff sim |
-| Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns | `overlap`, signoff sim |
-| Whole macro, 62.5 MHz sine SNDR | 40 dB at tt | no figure: one run at tt took 4,727 CPU s and its deck did not save the supply it measured against | `macro`, benches/macro.toml, outside CI |
+| Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns, before the switched rails; 3.5 to 10.5 ns over the crossing corners below | `overlap`, signoff sim |
 
-Figures marked CI run come from the whole `.ci/run` of this configuration on a clean clone (about 52
-minutes of wall time on 8 cores); `signoff sim` figures come from single runs while designing.
+Figures marked CI run come from the whole `.ci/run` on a clean clone of commit d194f0c, which took 71
+minutes of wall time on 8 cores while other runs shared the machine. The `signoff sim` figures come
+from single runs of the same circuits while designing (the detector and pump figures from before the
+switched rails were merged).
 
-CPU time a run, measured at tt on a loaded machine: `intervals` about 43 s (one open-loop pass,
-bypass and trtol=7, checked against reltol=1e-4 to within 1.8 ps^2 and 0.0012 of width ratio),
-`readback` 335 to 363 s at trtol=3 (checked on four reads against reltol=1e-4: read values within
-0.25 mV, 0.02 mV between cells; trtol=7 moved them by 1.1 mV and is not used), `macro` 4,727 s,
-`wake` about 10 minutes at its 25 ps step, `settle`, `loop` and `pd` about a minute each (every deck prints its own). The macro's five runs do not fit a CI run beside the
-rest, so that bench stays in benches/macro.toml until it is cheaper, and its rows are open.
+The macro bench starts the loop at each corner's locked vctrl with the sequencer's wake count cut to
+4 periods, triggers as soon as `ready` rises, and holds the input sine once its window is written, so
+the line runs for about 230 ns of the 4.4 us run; the wake from power-down is the `wake` bench's.
+
+CPU a run in that CI run (ngspice's elapsed time on a shared machine, every deck prints its own with
+`rusage all`):
+
+| Bench | Runs | Seconds a run | Settings |
+|---|---|---|---|
+| `intervals` | 200 | 30 to 136, median 59 | one open-loop pass, bypass and trtol=7 (checked against reltol=1e-4: spread within 1.8 ps^2, width ratio within 0.0012) |
+| `readback` | 25 | 299 to 488, median 377 | trtol=3 (checked on four reads against reltol=1e-4: within 0.25 mV, 0.02 mV between cells; trtol=7 moved them by 1.1 mV) |
+| `macro` | 5 | 770 to 923 | trtol=1, forced by the d_cosim sequencer |
+| `wake` | 5 | 572 to 599 | 25 ps maximum step |
+| `settle` | 9 | 44 to 56 | trtol=1, a second run of each sample with the dummy phase held |
+| `loop` | 5 | 37 to 55 | AC; peaks at 3.4 GB, over the 2 GB aim, because its four configurations each carry a 32-cell bus |
+| `pd` | 1 | 58 | |
 
 ## Crossing corners
 
@@ -104,7 +116,7 @@ make mc      # the mismatch rows of the line and the array at their corners and 
 ## Tools
 
 The project needs xschem, ngspice 45 with d_cosim and Icarus Verilog (ivlng), Icarus Verilog, Yosys
-with read_slang, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+with read_slang, Python 3 with numpy, pytest and matplotlib, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
 project's sign-off command. Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
