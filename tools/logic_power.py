@@ -15,8 +15,8 @@ import sys
 import numpy as np
 
 from figures import read_figure
+from leakage import POWER_UNITS
 
-POWER_UNITS = {"1nW": 1e-9, "1uW": 1e-6, "1mW": 1e-3, "1pW": 1e-12, "1W": 1.0}
 CAP_UNITS = {"pf": 1e-12, "ff": 1e-15}
 
 
