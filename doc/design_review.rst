@@ -30,8 +30,9 @@ doc/datasheet.rst.
      - A detector whose outputs never overlap has a dead zone of 80 to 110 ps at ss_cold, above the
        50 ps wake-up limit.
      - Serious
-     - Reset flip-flops whose outputs are ended together by a timer starved by vctrl, so both pump
-       windows are open for 200 to 300 ps at lock. Pump currents matched within 10%.
+     - Reset flip-flops whose outputs are ended together by a timer starved by vctrl, aimed at both
+       pump windows open for 200 to 300 ps at lock; the overlap is 177 to 290 ps over the corners,
+       short at ff_hot and fs_hot, which stays open. Pump currents matched within 10% (3.2% worst).
      - ``pfd_skew`` at the locked vctrl of each corner (net charge against skew from -100 to +100 ps,
        overlap, static phase error); ``pump`` (up against down current over vctrl 1.00 to 1.10 V);
        ``wake`` at every corner.
@@ -138,7 +139,8 @@ doc/datasheet.rst.
        for the cells' write drivers. Every net that leaves a rail is clamped low by ``park`` (the
        detector's tap inverter outputs, each cell's bottom-plate and write-gate drives) or ends in a
        NOR with ``park`` (the launcher's end-of-pulse gate). Every pfet well stays on ``vdd``.
-     - ``pd`` at ff_hot: 0.17 uA analog, 0.85 uA with the logic, the rails at 0.23 and 0.07 V.
+     - ``pd`` at ff_hot in the CI run: 0.32 uA analog, 1.00 uA with the logic, the rails at 0.23 and
+       0.07 V.
    * - D3
      - ``trigger``, ``pd`` and ``rst_n`` reached several flip-flops at once, so an edge not timed to
        ``clk_ref`` could split the state.

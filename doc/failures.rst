@@ -475,3 +475,17 @@ pass, at the corrected vctrl, computed an operating point with the line half swi
 tap 0 and the pass found no edges. Holding the launcher's ``endb`` low in the operating point, the
 fix of the earlier false launch, does not cover this state. It is not repaired yet, and the row is
 open.
+
+Loop bench: memory set by the device count
+------------------------------------------
+The loop bench peaks at 3.4 GB, over the 2 GB aim, and an operating point alone took 3.1 GB, with
+or without KLU. Its save list was already short: the memory comes from its four configurations,
+each with a 32-cell bus, about 0.7 MB for each kit transistor in ngspice. It is not reduced yet.
+
+make typ: no operating point on the design with switched rails
+--------------------------------------------------------------
+The run from power-down release converged before the rails were built. On the present design
+gmin stepping, source stepping and then the transient operating point all fail, with pd high or
+low at the start, and with the parked vctrl and the detector's reset given as initial conditions
+the transient operating point ran for 14 CPU minutes without ending. The cause is not found, and
+make typ has no figure.
