@@ -5,6 +5,7 @@
 .include build/xschem/skavo_pump.spice
 .include build/xschem/skavo_bias.spice
 .include build/xschem/skavo_amp.spice
+.include spice/skavo_rail.spice
 .include spice/skavo_pfd.spice
 .include spice/skavo_launcher.spice
 .include spice/skavo_line.spice
@@ -29,7 +30,7 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * Full-scale differential sine around 0.6 V, 50 ohm each side. It stops moving once the window has
-* been written, because tracking it through the 4 us readout cost more than the rest of the run.
+* been written, so that the readout's time step is set by the readout alone.
 bsp srcp 0 v=0.6+amp*sin(2*pi*fin*min(time, hold_from)+pi/6)
 bsn srcn 0 v=0.6-amp*sin(2*pi*fin*min(time, hold_from)+pi/6)
 rsp srcp inp 50
@@ -78,7 +79,7 @@ let outd = v(outp) - v(outn)
 let k = 1
 while k <= 32
   meas tran sample find outd when v(valid)=$&vh fall=$&k
-  echo "sample = $&sample"
+  echo "cell_sample = $&sample"
   let k = k + 1
 end
 

@@ -5,6 +5,7 @@
 .include build/xschem/skavo_pump.spice
 .include build/xschem/skavo_bias.spice
 .include build/xschem/skavo_amp.spice
+.include spice/skavo_rail.spice
 .include spice/skavo_pfd.spice
 .include spice/skavo_launcher.spice
 .include spice/skavo_line.spice

@@ -4,6 +4,7 @@ wake_empty: DLL lock after reset release with pd low, from an empty loop capacit
 .include build/xschem/skavo_pump.spice
 .include build/xschem/skavo_replica.spice
 .include build/xschem/skavo_stage.spice
+.include spice/skavo_rail.spice
 .include spice/skavo_pfd.spice
 .include spice/skavo_launcher.spice
 .include spice/skavo_line.spice

@@ -30,8 +30,9 @@ doc/datasheet.rst.
      - A detector whose outputs never overlap has a dead zone of 80 to 110 ps at ss_cold, above the
        50 ps wake-up limit.
      - Serious
-     - Reset flip-flops whose outputs are ended together by a timer starved by vctrl, so both pump
-       windows are open for 200 to 300 ps at lock. Pump currents matched within 10%.
+     - Reset flip-flops whose outputs are ended together by a timer starved by vctrl, aimed at both
+       pump windows open for 200 to 300 ps at lock; the overlap is 177 to 290 ps over the corners,
+       short at ff_hot and fs_hot, which stays open. Pump currents matched within 10% (3.2% worst).
      - ``pfd_skew`` at the locked vctrl of each corner (net charge against skew from -100 to +100 ps,
        overlap, static phase error); ``pump`` (up against down current over vctrl 1.00 to 1.10 V);
        ``wake`` at every corner.
@@ -133,9 +134,13 @@ doc/datasheet.rst.
      - A clamp that holds a switched-rail output high back-feeds the rail through the pfet that
        drives it.
      - Serious
-     - Not built yet: the switched rail, with every net leaving it clamped low and every pfet well
-       on ``vdd``.
-     - ``pd`` at ff_hot (22.2 uA, row open).
+     - Two switched rails behind hvt headers opened by ``park``: one for the line, its tap loads, the
+       launcher's gate and replica stages, the detector's tap inverters and the vctrlp replica, one
+       for the cells' write drivers. Every net that leaves a rail is clamped low by ``park`` (the
+       detector's tap inverter outputs, each cell's bottom-plate and write-gate drives) or ends in a
+       NOR with ``park`` (the launcher's end-of-pulse gate). Every pfet well stays on ``vdd``.
+     - ``pd`` at ff_hot in the CI run: 0.32 uA analog, 1.00 uA with the logic, the rails at 0.23 and
+       0.07 V.
    * - D3
      - ``trigger``, ``pd`` and ``rst_n`` reached several flip-flops at once, so an edge not timed to
        ``clk_ref`` could split the state.
@@ -170,8 +175,9 @@ doc/datasheet.rst.
    * - D8
      - The launcher's retiming flip-flop had no reset, so a launch could come before the rail is up.
      - Minor
-     - Not built yet: the flip-flop is to be reset by ``park`` with the switched rail.
-     - ``wake``, once the rail is built.
+     - The retiming flip-flop is reset by ``park``, and the fire flip-flop is cleared through the NOR
+       of the end-of-pulse signal and ``park``.
+     - ``wake`` prints the line's rail at the first launch (``vsw_first_launch_v``).
    * - D9
      - An input above 1.2 V single-ended pushes the floating bottom plate below ground.
      - Minor

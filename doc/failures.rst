@@ -325,3 +325,211 @@ nbot, ntop, and the read switches run op, xp, xn, on (pfets) and on, xp, xn, op 
 plate has a select gate next to it. The extracted difference is now 0.4 fF (about 7 mV). The
 read-back has not been rerun on this row yet.
 
+Switched rail: the header's drop moved the line
+-----------------------------------------------
+The first cut of the power-down rail put the line and the write drivers behind hvt headers
+(pfet_01v8_hvt, 200 um in the line and 500 um in the array, L=0.15) and met the power-down row with
+0.905 uA at ff_hot. But the wake figure at tt went from 47 to 77 ps and the interval spread of the
+nominal tt run from 1.8 to 11.7 ps^2. The stages' P starving devices had their sources on the rail
+while vctrlp still came from a replica on ``vdd``, so every millivolt of header drop came off their
+gate drive. At lock they run about 0.28 V above threshold, and by square law a millivolt then makes
+a stage about 3 ps slower. The drop follows the line's activity (2.4 mV on average and 2.6 mV of ripple at
+tt, with the launcher's replica stages adding to it at the start of every pulse), so it did not cancel
+along the line. We moved vctrlp's replica onto the same rail, so vctrlp follows the drop and the
+starving current does not. With the same headers and 3.6 pF (line) and 7.2 pF (array) of MIM
+decoupling, the nominal tt spread is 0.90 ps^2 and ``pd`` reads 0.17 uA analog and 0.85 uA in all at
+ff_hot.
+
+Wake bench: the lock error came from the step control
+-----------------------------------------------------
+After the rail was built, the wake figure at tt read 96 ps, and 113 ps in a rerun of the same deck
+outside signoff. The period errors after lock were not steady but scattered by about 40 ps rms from
+period to period, with little correlation between neighbours. The scatter was the time step's, not
+the circuit's. These were the runs at tt, all with the rail built:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Lock error (worst after 1.6 us)
+     - Period errors after 1 us
+   * - none (default step, 1 ns limit)
+     - 96 ps, 113 ps in a rerun
+     - mean 53 ps, 38 ps rms
+   * - line header 1000 um instead of 200 um
+     - 95 ps
+     - mean 56 ps, 32 ps rms
+   * - step limited to 100 ps
+     - 53 ps
+     - mean 29 ps, 20 ps rms
+   * - step limited to 25 ps
+     - 38 ps
+     - 38 ps in every period
+
+The deck without the rail scattered too (18 ps rms at the default step, 26 ps rms at a 100 ps limit),
+so its 47 ps was partly luck. The wake bench now limits the step to 25 ps. A run costs 570 to 600 CPU
+seconds instead of about 280. The remaining 38 ps is the loop's static error, about 20 ps more than the
+mean of the scattered runs without the rail. We have not found where that difference comes from.
+
+Intervals bench: two mismatch samples do not compare across netlists
+--------------------------------------------------------------------
+With the switched rail, the mean of two mismatch samples of the interval spread went from 256 to 565
+ps^2 at tt and from 290 to 568 ps^2 at ss_cold, while the nominal tt run went down from 1.8 to 0.90
+ps^2. The kit draws each device's mismatch in netlist order, so every device added ahead of the line
+(the headers, the launcher's reset inverter) hands the stages other draws. To check this we added one
+unconnected nfet at the top of the deck without the rail: sample 1 went from 274 to 461 ps^2 and its
+width ratio from 0.910 to 0.870. Two samples therefore say little about a change that adds devices.
+The 40-sample means of ``make mc`` are the comparison, and they have not been rerun with the rail.
+
+Macro bench: every clock edge counted twice
+-------------------------------------------
+The whole-macro runs never read out 32 cells. In a run at tt with the control signals saved, the
+amplifier's reset toggled every period instead of one period in four, each select lasted two periods
+and ``valid`` came irregularly, while the same sequencer in Icarus alone, on an ideal clock, read all
+32 cells. The input bridge of the d_cosim sequencer had two thresholds (30% and 70% of the supply) and
+passed an unknown state between them, and Verilog counts both 0 to x and x to 1 as rising edges, so
+every flip-flop was clocked twice on each edge of ``clk_ref``. The bridge now has one threshold at
+half the supply.
+
+Macro bench: the line ran again during the readout
+--------------------------------------------------
+A run with the loop started at lock took 4,727 CPU s at tt. Counting the time points along later runs
+showed the readout itself cheap (about 20 points a read) until about 2 us after the capture, and the
+running line's rate (about 140 points a period) from then on. With every clock edge counted twice
+(above), the sequencer finished its 128 readout periods in 64, resumed, and ran the line again for the
+rest of the run. The bench also holds the input sine once its window is written and starts the loop
+at each corner's locked vctrl with a wake count of 4 periods, so the line runs for about 230 ns.
+
+Wake-up lock error: the loop gain over the corners
+--------------------------------------------------
+Attempt 2 was the switched rail with the timer detector and a 25 ps step in ``wake``: the row read 6 ps at tt, 14 at ss_cold, 51 at
+ff_hot, 12 at sf_cold and 10 at fs_hot, and the bench's estimate of the loop gain g was 1.02, 0.28,
+2.75, 0.52 and 0.44. A gain ten times larger at ff_hot than at ss_cold pointed at the pump, but the
+pump is not the cause. Its currents barely move over vctrl 1.00 to 1.10 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Up (uA)
+     - Down (uA)
+   * - tt
+     - 11.05
+     - 10.90
+   * - ss_cold
+     - 8.55
+     - 8.59
+   * - ff_hot
+     - 11.56
+     - 11.20
+   * - sf_cold
+     - 10.33
+     - 10.64
+   * - fs_hot
+     - 10.16
+     - 9.94
+
+Each figure holds within 0.3% over the range, so the current spreads only 1.35 to 1 and the small-signal
+gain I Kd / C stays near 0.3 to 0.55. The 2.75 at ff_hot is no limit cycle. The bench takes g from the
+first period within 400 ps of the final error, and at ff_hot that is an overshoot (-202, +219, +247,
++153, +22, -46 ps) after which the error settles smoothly at -50 ps. The overshoot came from the vctrlp
+replica. Its diode holds the 4.3 pF of P starving gates, and a 5 mV step on vctrl moved vctrlp with a
+time constant of 27 ns at ff_hot and 18 ns at ss_cold, so while vctrl fell quickly during acquisition
+the P half of the line kept slowing it for almost another period. The row's 51 ps at ff_hot is the
+static error that remains after lock.
+
+Attempt 3 made the replica three times as strong (N copy 6/2 um, P diode 48/2 um, power-down switch
+30/0.15 um), which gives 10 ns at ff_hot and 7 ns at ss_cold for about 50 uA more at ff_hot. The pump's
+up source went from 10.5 to 10 um, the diode's own width, because the up side ran 3% strong at ff_hot
+where the loop locked 50 ps fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (wake)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - lock error, attempt 3 (ps)
+     - 14
+     - 35
+     - 48
+     - 8
+     - 18
+   * - g
+     - 0.56
+     - 0.29
+     - 0.81
+     - 0.46
+     - 0.38
+   * - lock period
+     - 21
+     - 31
+     - 19
+     - 22
+     - 25
+
+After the change the pump gives 11.04 uA up and 11.20 uA down at ff_hot (mismatch -1.8% worst over
+1.00 to 1.10 V) and 8.16 uA up and 8.59 uA down at ss_cold (-5.3%). ``pfd_skew`` at ff_hot gives an
+overlap of 189 ps and a static error of 21.7 ps (34.2 ps before), with up and down windows of 236 and
+224 ps. At ss_cold it gives 264 ps and 32.0 ps (13 ps before), windows
+of 359 and 339 ps, so the smaller up source now takes ss_cold past the detector's 30 ps.
+
+The overshoot is gone at every corner (ff_hot now reads -336, -103, -37, -32 ps and creeps to -48 ps),
+and the ss_cold lock is as fast as before. The row is met, but only by 2 ps at ff_hot. The trim of the
+up source moved ff_hot by 2 ps only and ss_cold by 21 ps, so the ff_hot error does not come from the
+pump currents. The detector and pump alone now account for about 22 ps of it, and the remaining
+26 ps or so comes from the loop's surroundings in the wake deck (the line, the launcher and the tap
+inverters on the switched rail), which ``pfd_skew`` does not contain. We have not found that part yet. At fs_hot the error was still creeping by
+about 1 ps every 4 periods at the end of the run.
+
+Attempt 3 is not in the design. Its replica draws 77 uA at tt instead of 23 uA (an operating point at
+the locked vctrl), 97 uW more, and the macro run at tt gave 1.414 mW of active power (1.206 mW analog
+while running and the sequencer's 0.208 mW bound), so the row would reach about 1.51 mW against 1.5 mW.
+The replica's speed is set by its current against the 4.3 pF of P starving gates, so a faster vctrlp
+needs either less gate on vctrlp or a driver that does not carry its full current all the time.
+
+Stage bench: a converged search divided by zero
+-----------------------------------------------
+At the crossing of slow devices with low resistors and capacitors (ss, 1.62 V, -20 C) the stage
+bench's secant search hit 1 ns exactly, stopped moving, and its next slope was 0/0, so the run
+failed. The search now keeps its value once two steps agree.
+
+Storage row: the first drawing read back far off
+------------------------------------------------
+A first drawing of the 32 cells, the dummy cell and the read bus in Magic (for the cell before its
+switched rail) was DRC clean and matched the schematic in netgen, but the read-back bench on its
+extraction gave gain errors of 6.1 to 6.6% and offsets of 39 to 42 mV at tt (two samples; 4.9 to
+6.5% and 33 to 37 mV at ss_cold), against 0.8% and 1.9 mV on the schematic. The extracted bus
+carries about 695 fF on each amplifier input and 1.3 pF on each output, against the 100 fF that
+the schematic estimates, and a bus bench saw 3.9% of an output step coupled to the inputs through
+the cells' devices. The select lines also coupled about 1.2 fF more into one bottom plate than the
+other (about 22 mV); a later track order cut that estimate to 0.4 fF but was not rerun. The drawing
+is not in the design: it has to follow the cell's switched rail first, and the read-back rows are
+still judged on the schematic with its estimated wire loads, which this run shows to be low.
+
+Intervals bench: the second pass at sf_cold started half switched
+-----------------------------------------------------------------
+In the CI run after the switched rails were built, 17 of the 40 sf_cold mismatch runs of
+``intervals`` printed no spread. In each, the first pass missed the 32 ns line sum and the second
+pass, at the corrected vctrl, computed an operating point with the line half switched: vctrlp at
+0.56 V instead of about 0.2 V and the detector's tap-16 inverter at 0.78 V. Tap 32 then fell before
+tap 0 and the pass found no edges. Holding the launcher's ``endb`` low in the operating point, the
+fix of the earlier false launch, does not cover this state. It is not repaired yet, and the row is
+open.
+
+Loop bench: memory set by the device count
+------------------------------------------
+The loop bench peaks at 3.4 GB, over the 2 GB aim, and an operating point alone took 3.1 GB, with
+or without KLU. Its save list was already short: the memory comes from its four configurations,
+each with a 32-cell bus, about 0.7 MB for each kit transistor in ngspice. It is not reduced yet.
+
+make typ: no operating point on the design with switched rails
+--------------------------------------------------------------
+The run from power-down release converged before the rails were built. On the present design
+gmin stepping, source stepping and then the transient operating point all fail, with pd high or
+low at the start, and with the parked vctrl and the detector's reset given as initial conditions
+the transient operating point ran for 14 CPU minutes without ending. The cause is not found, and
+make typ has no figure.
