@@ -1,15 +1,17 @@
 * Read bus of the storage row, every cell deselected: line capacitances and output-to-input coupling
 .include spice/skavo_store.spice
 
-vdd vdd 0 {vdd}
+* The supply node is not named vdd: on an instance line this long ngspice takes that name for the
+* parameter, and the operating point fails.
+vsupply supply 0 {vdd}
 vmid mid 0 0.6
 
 * every write and read input idle, the reset dummy off
-xstore vdd 0 vdd 0
+xstore supply 0 supply 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
-+ 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd
-+ 0 vdd 0 vdd mid mid mid xp xn op on skavo_store
++ 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply
++ 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply 0 supply
++ 0 supply 0 supply mid mid mid xp xn op on skavo_store
 
 vxp xp 0 dc 0.6 ac 0
 vxn xn 0 dc 0.6 ac 0
