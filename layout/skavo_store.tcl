@@ -164,13 +164,13 @@ proc draw_tracks {width} {
 proc place_devices {devices} {
     set placed {}
     foreach device $devices {
-        lassign $device name model w l nf drain gate source
+        lassign $device name model w l nf drain gate source flags
         # The generator staggers the gate contacts of short fingers top and bottom, so those fingers
         # are drawn as separate devices in parallel.
         if {$nf > 1 && $l < 0.26} {
             set finger [expr {$w / double($nf)}]
             for {set k 0} {$k < $nf} {incr k} {
-                set copy [list $name$k $model $finger $l 1 $drain $gate $source]
+                set copy [list $name$k $model $finger $l 1 $drain $gate $source $flags]
                 lappend placed [list $copy [device_cell $model $finger $l 1]]
             }
         } else {
@@ -191,8 +191,9 @@ proc draw_tier {tier placed cap_nets cap_side} {
     if {![llength $placed]} { return [dict create end 0 columns {} tracks $globals locals {} ports {}] }
     if {$cap_side > 0} { set cap [cap_cell $cap_side] }
 
-    # local tracks in order of first use, the plates' first in the order ptop, pbot, nbot, ntop, so
-    # that each bottom plate has the same neighbours
+    # local tracks in order of first use, the selects' first and then the plates' in the order ptop,
+    # pbot, nbot, ntop. Every plate drop crosses both lines of a select pair, whose edges are opposite,
+    # and each bottom plate has the same neighbours.
     set locals {}
     foreach entry $placed {
         lassign [lindex $entry 0] name model w l nf drain gate source
@@ -201,7 +202,7 @@ proc draw_tier {tier placed cap_nets cap_side} {
         }
     }
     if {[llength $locals] > $local_slots} { error "tier $tier needs [llength $locals] local tracks" }
-    set plates [lmap net {ptop pbot nbot ntop} {expr {$net in $locals ? $net : [continue]}}]
+    set plates [lmap net {selb sel rstb rst ptop pbot nbot ntop} {expr {$net in $locals ? $net : [continue]}}]
     set locals [concat $plates [lmap net $locals {expr {$net in $plates ? [continue] : $net}}]]
     set tracks [concat $globals $locals]
 
@@ -347,7 +348,7 @@ proc draw_tier {tier placed cap_nets cap_side} {
 }
 
 # Links: each net on more than one tier, and vss up to the bus, on its own column past the devices
-set link_order {vdd ptop pbot vss nbot ntop vcm sel bp tgp tgn}
+set link_order {ptop pbot vss nbot ntop vdd vcm bp tgp tgn sel}
 
 proc draw_block {block tiers cap_nets cap_side} {
     global link_order bus_tracks track_height
@@ -457,7 +458,7 @@ set cell_tiers {
         {MWNP  sky130_fd_pr__nfet_01v8_lvt 12   0.35 4 inp  tgn  ptop}
         {MWNN  sky130_fd_pr__nfet_01v8_lvt 12   0.35 4 inn  tgn  ntop}
         {MBP   sky130_fd_pr__nfet_01v8     8    0.15 2 pbot bp   vcm}
-        {MBN   sky130_fd_pr__nfet_01v8     8    0.15 2 nbot bp   vcm}
+        {MBN   sky130_fd_pr__nfet_01v8     8    0.15 2 nbot bp   vcm  flip}
     }
     {
         {MPT1  sky130_fd_pr__pfet_01v8     2    0.15 1 tie1 bp   vdd}
@@ -484,7 +485,8 @@ set cell_tiers {
     }
 }
 
-# Reset dummy, as xschem/skavo_dummy.sch, all in the read tier
+# Reset dummy, as xschem/skavo_dummy.sch, all in the read tier. MSN is drawn as four fingers with a
+# bus reset switch between two pairs, so xp and xn each have a short gate on both sides.
 set dummy_tiers {
     {
         {MSP   sky130_fd_pr__pfet_01v8     20   0.15 4 on   shortb op}
@@ -492,9 +494,12 @@ set dummy_tiers {
         {MRPP  sky130_fd_pr__pfet_01v8     3    0.15 1 ptop rstb   op   gap}
         {MRPN  sky130_fd_pr__pfet_01v8     3    0.15 1 ntop rstb   on   gap}
         {MXPN  sky130_fd_pr__pfet_01v8     0.42 0.15 1 nbot rstb   xn   gap}
-        {MSN   sky130_fd_pr__nfet_01v8_lvt 20   0.15 4 op   short  on}
+        {MSN0  sky130_fd_pr__nfet_01v8_lvt 5    0.15 1 op   short  on}
+        {MSN1  sky130_fd_pr__nfet_01v8_lvt 5    0.15 1 op   short  on}
         {MBUSP sky130_fd_pr__nfet_01v8     1    0.15 1 xp   short  vcm}
+        {MSN2  sky130_fd_pr__nfet_01v8_lvt 5    0.15 1 op   short  on}
         {MBUSN sky130_fd_pr__nfet_01v8     1    0.15 1 xn   short  vcm}
+        {MSN3  sky130_fd_pr__nfet_01v8_lvt 5    0.15 1 op   short  on}
         {MTPT  sky130_fd_pr__nfet_01v8     1    0.15 1 ptop rstb   vcm}
         {MTPB  sky130_fd_pr__nfet_01v8     1    0.15 1 pbot rstb   vcm}
         {MTNT  sky130_fd_pr__nfet_01v8     1    0.15 1 ntop rstb   vcm}
