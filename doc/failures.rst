@@ -506,9 +506,66 @@ extraction gave gain errors of 6.1 to 6.6% and offsets of 39 to 42 mV at tt (two
 carries about 695 fF on each amplifier input and 1.3 pF on each output, against the 100 fF that
 the schematic estimates, and a bus bench saw 3.9% of an output step coupled to the inputs through
 the cells' devices. The select lines also coupled about 1.2 fF more into one bottom plate than the
-other (about 22 mV); a later track order cut that estimate to 0.4 fF but was not rerun. The drawing
-is not in the design: it has to follow the cell's switched rail first, and the read-back rows are
-still judged on the schematic with its estimated wire loads, which this run shows to be low.
+other (about 22 mV); a later track order cut that estimate to 0.4 fF but was not rerun. The row was
+then redrawn for the cell with the switched rail, in the notes that follow.
+
+Bus bench: the 3.9% coupling was a failed operating point
+---------------------------------------------------------
+The bus bench named its supply node vdd, like the corner's parameter. On the row's instance line of
+113 nodes ngspice then failed the operating point ("singular matrix: check node vdd", gmin and source
+stepping both failed) and ran the AC analysis about a wrong point. The 3.9% output-to-input coupling
+came from there. The schematic gave xp and xn 13% apart in the same bench, which no circuit reason
+explained. With the supply node renamed, the schematic gives 33.4 fF on both inputs and no coupling, and
+the bench now uses that name.
+
+Storage row: bus load against coupling in the drawing
+-----------------------------------------------------
+Before redrawing we checked whether the first drawing's read-back error followed the bus load. The
+schematic read-back at tt, nominal devices (``signoff sim --schematic --samples 0``, scratch decks with
+the loads added to the bus nodes), gave:
+
+=================================================  ==========  ======
+Wire load on the bus                               Gain error  Offset
+=================================================  ==========  ======
+100 fF on each line, as the plan estimates         0.69%       0.54 mV
+695 fF on xp and xn                                0.98%       0.56 mV
+695 fF on xp and xn, 1,300 fF on op and on         0.96%       0.56 mV
+=================================================  ==========  ======
+
+The heavier bus lowers the feedback factor and costs 0.3 points of gain error, and it leaves the offset
+alone. The rest of the 6% and 40 mV came from coupling in the drawing. The first redraw (below, 33.3 um
+pitch) showed it plainly: every cell read +0.4653 V for 0.45 V and -0.4150 V for -0.45 V, so 2.6% gain
+error and a common 25 mV offset (one mismatch sample at tt). The extraction, at the 28.0 um pitch
+before the fix, had bp coupling 2.59 fF into pbot and 1.60 fF into nbot, because pbot's drain columns had a bp gate column on both sides and
+nbot's on one, and the dummy's short and rstb lines coupled 0.14 and 0.13 fF more into one bus input
+than the other. MBN is now flipped, the dummy's bus reset switches sit between MSN fingers, and the read
+tier's select tracks come before its plate tracks, so that every plate drop crosses both lines of a
+select pair. The extracted bp coupling is now 2.58 and 2.37 fF, and the net select and reset charges
+into the two plates and the two inputs agree within 0.02 fF.
+
+Storage row: redrawn toward the plan's bus load
+-----------------------------------------------
+The row as merged had a 76.7 um pitch (2.56 mm), with every local drop crossing the bus tracks under
+the devices. It was redrawn as four tiers of devices, each over its own channel, with the capacitors
+under the read tier and the bus on metal3 above it, where only the read switches' drops reach it. Each
+step was checked in the ``bus`` bench at tt on the extraction:
+
+==============================================================  =====  ==============  =====  ========
+Drawing                                                         Pitch  xp, xn          Match  Feedback
+==============================================================  =====  ==============  =====  ========
+as merged, bus under the devices (3.87% was the failed point)   76.7   695.1, 697.0    0.27%  no figure
+four tiers, bus vss, op, xp, on, vss, on, xn, op, vss           33.3   319.3, 319.3    0.00%  0.40%
+inputs nearest the devices, vss, xp, xn, vss, op, on, vss       28.0   226.5, 227.8    0.59%  0.19%
+the same bus at 3.0 um pitch instead of 1.6 (not kept)          28.0   216.9, 218.6    0.77%  0.31%
+selects ahead of plates, MBN flipped, dummy resets moved        28.0   226.5, 228.0    0.63%  0.12%
+==============================================================  =====  ==============  =====  ========
+
+Capacitances are in fF and the pitch in um. Of the 228 fF on xp, 85 fF goes to vss and the substrate,
+57 fF to xn beside it on metal3, 9 fF to each output, 11 fF to the cells' bottom plates through the
+read switches and 5 fF to vdd. The plan's 100 fF assumed a 25 um pitch and 0.12 fF/um. The tiers need
+about 21 um for the capacitor pair and the widest tier, and 5.5 um more for eleven link columns, so the
+pitch stays at 28.0 um. A wider bus pitch took only 9 fF off, because the metal3 coupling to xn falls
+slowly with spacing, and it raised the output coupling past its row, so it was not kept.
 
 Intervals bench: the second pass at sf_cold started half switched
 -----------------------------------------------------------------

@@ -119,17 +119,35 @@ settling (52 ns at ff_rc_high, counted from the select's edge) still ends more t
 The 32 cells, the reset dummy, the read bus and the input lines are drawn as one leaf block,
 `skavo_store` (netlist `spice/skavo_store.spice`), by the Magic script `layout/skavo_store.tcl`. The
 script draws the storage cell once from the kit's own generators (`sky130::sky130_fd_pr__*_draw`, the
-schematic's devices and sizes) and places 32 copies in one row at one pitch and one orientation. The
-reset dummy sits at the left end, where the amplifier connects, and a pair of dummy capacitors with
-both plates on vss closes each end of the row.
+schematic's devices and sizes) and places 32 copies in one row at a 28.0 um pitch and one orientation,
+so the row is 986 um long. The reset dummy sits at the left end, where the amplifier connects, and a
+pair of dummy capacitors with both plates on vss closes each end of the row. The rail header and its
+decoupling (`skavo_rail_array`) stay outside the block, in `spice/skavo_array.spice`, and reach it
+through the `vsw` port.
 
-Each block is a row of devices (the pfets in one well, then the nfets) above a channel of metal1
-tracks, one track per net. Every device terminal drops to its net's track on a metal2 column of its
-own, so wires can only meet at a via that the script places. The storage capacitors sit below the
-channel and reach their tracks through four columns between the wells. The read bus (xp, xn, op, on)
-and the input lines (inp, inn, vcm) are tracks that run the whole row. Each pair has the same
-neighbours (vss outside the bus, vcm outside the inputs), every bus drop runs to the same depth, and
-the read switches are placed so that each line of a pair sees the same neighbouring columns.
+A cell is four tiers stacked down the page, each a row of devices (pfets in one well, then nfets)
+above its own channel of metal1 tracks:
+
+| Tier | Devices | Tracks that run the whole row |
+|---|---|---|
+| read | the eight read switches | vdd, vss |
+| write | the input transmission gates and the bottom-plate switches | inp, inn, vcm, vdd, vss |
+| hold tie | the tie NOR and the plate ties to vcm | vcm, vdd, vss |
+| write driver | the driver chain on vsw and the three park clamps | vsw, park, vdd, vss |
+
+Every device terminal drops to its net's track on a metal2 column of its own, so wires can only meet at
+a via that the script places. A net used in more than one tier meets on a metal2 link at the cell's
+right end, past every device. The two storage capacitors sit under the read tier and reach its plate
+tracks through four columns between the wells.
+
+The read bus runs on metal3 above the read tier, in the order vss, xp, xn, vss, op, on, vss at a 1.6 um
+pitch, and only the read switches' own drops reach it. Each drop runs to the upper track of its pair,
+so every output drop crosses xp and xn alike and a differential output step couples no differential
+charge into the inputs. In the read tier the select tracks come before the plate tracks, so every plate
+drop crosses both lines of a select pair, whose edges are opposite. The read switches, the
+bottom-plate switches and the dummy's bus resets are ordered so that pbot and nbot, and xp and xn, have
+the same gate columns beside them. The extraction shows what is left: for cell 5, the net select charge
+into pbot and nbot differs by 0.02 fF and bp couples 2.58 fF into pbot and 2.37 fF into nbot.
 
 | Port | Description |
 |---|---|
@@ -138,15 +156,18 @@ the read switches are placed so that each line of a pair sees the same neighbour
 | `rst`, `rstb`, `short`, `shortb` | reset dummy controls |
 | `inp`, `inn`, `vcm` | input lines and bottom-plate reference |
 | `xp`, `xn`, `op`, `on` | read bus: amplifier inputs and outputs |
-| `vdd`, `vss` | supplies |
+| `vsw`, `park` | switched rail of the write drivers and the power-down clamp gate |
+| `vdd`, `vss` | supplies, listed first because ngspice renames a node named like a parameter past about 100 ports |
+
+![Left end of the storage row](doc/skavo_store.png)
 
 `make layout` draws the row into build/layout (part of `make build`). `make pex` runs Magic's DRC,
 extracts the row, matches it against the schematic with netgen and writes the extraction that signoff
 simulates (`signoff extract`). The LVS views of the cells are their xschem netlists without the wire
 estimates, because the drawn row carries its own wires. `signoff/skavo_store.toml` signs the row off
-alone (DRC, LVS, extraction and its bus rows), and `signoff/skavo.toml` simulates its extraction in every
-bench that reaches the array. `make layout-png` renders the left end of the row into
-doc/skavo_store.png with KLayout.
+alone (DRC, LVS, extraction, its bus rows and the planted layout fault), and `signoff/skavo.toml`
+simulates its extraction in every bench that reaches the array. `make layout-png` renders the left end
+of the row into doc/skavo_store.png with KLayout.
 
 ## Use
 
