@@ -98,7 +98,7 @@ proc cap_cell {side} {
 # A block is four tiers stacked down the page, each a row of devices above its own channel of metal1
 # tracks: read switches, then the capacitors, write switches, hold tie, write driver. Nets used in
 # more than one tier meet on metal2 links at the block's right end, past every device.
-set tier_globals {{vdd vss} {inp inn vcm vdd vss} {vcm vdd vss} {vsw park vdd vss}}
+set tier_globals {{vdd vss vcm} {inp inn vdd vss} {vdd vss} {vsw park vdd vss}}
 set local_slots 10
 set global_pitch 1.2
 set local_pitch 0.46
@@ -191,9 +191,10 @@ proc draw_tier {tier placed cap_nets cap_side} {
     if {![llength $placed]} { return [dict create end 0 columns {} tracks $globals locals {} ports {}] }
     if {$cap_side > 0} { set cap [cap_cell $cap_side] }
 
-    # local tracks in order of first use, the selects' first and then the plates' in the order ptop,
-    # pbot, nbot, ntop. Every plate drop crosses both lines of a select pair, whose edges are opposite,
-    # and each bottom plate has the same neighbours.
+    # Local tracks in order of first use, the selects' first, then the plates' in the order ptop, pbot,
+    # nbot, ntop, then vcm. Every plate drop crosses both lines of a select pair, whose edges are
+    # opposite, and the plates have only each other and quiet tracks beside them, because an edge
+    # coupled into one top plate as its bottom plate opens is sampled with it.
     set locals {}
     foreach entry $placed {
         lassign [lindex $entry 0] name model w l nf drain gate source
@@ -202,7 +203,7 @@ proc draw_tier {tier placed cap_nets cap_side} {
         }
     }
     if {[llength $locals] > $local_slots} { error "tier $tier needs [llength $locals] local tracks" }
-    set plates [lmap net {selb sel rstb rst ptop pbot nbot ntop} {expr {$net in $locals ? $net : [continue]}}]
+    set plates [lmap net {selb sel rstb rst ptop pbot nbot ntop vcm} {expr {$net in $locals ? $net : [continue]}}]
     set locals [concat $plates [lmap net $locals {expr {$net in $plates ? [continue] : $net}}]]
     set tracks [concat $globals $locals]
 
@@ -352,6 +353,7 @@ set link_order {ptop pbot vss nbot ntop vdd vcm bp tgp tgn sel}
 
 proc draw_block {block tiers cap_nets cap_side} {
     global link_order bus_tracks track_height
+    set partners {pbot nbot nbot pbot ptop ntop ntop ptop}
     set placed [lmap devices $tiers {place_devices $devices}]
     cap_cell $cap_side
     load $block -silent
@@ -378,11 +380,13 @@ proc draw_block {block tiers cap_nets cap_side} {
         foreach y $ys {
             if {$y > 0} { bus_via $x $y } else { via1 $x $y }
         }
-        # local tracks reach out to their link
+        # Local tracks reach out to their link. A plate's track starts where its partner's does, so
+        # both cross the same gate columns.
+        set pair [expr {[dict exists $partners $net] ? [list $net [dict get $partners $net]] : [list $net]}]
         foreach result $drawn tier {0 1 2 3} {
             if {$net in [dict get $result locals]} {
                 set y [track_y $tier [lsearch [dict get $result tracks] $net]]
-                set first [tcl::mathfunc::min {*}[lmap column [dict get $result columns] {expr {[lindex $column 1] eq $net ? [lindex $column 0] : [continue]}}]]
+                set first [tcl::mathfunc::min {*}[lmap column [dict get $result columns] {expr {[lindex $column 1] in $pair ? [lindex $column 0] : [continue]}}]]
                 rect metal1 [expr {$first - 0.13}] [expr {$y - $track_height / 2}] [expr {$x + 0.13}] [expr {$y + $track_height / 2}]
             }
         }
@@ -456,8 +460,8 @@ set cell_tiers {
         {MWPP  sky130_fd_pr__pfet_01v8     4    0.15 1 ptop tgp  inp}
         {MWPN  sky130_fd_pr__pfet_01v8     4    0.15 1 ntop tgp  inn}
         {MWNP  sky130_fd_pr__nfet_01v8_lvt 12   0.35 4 inp  tgn  ptop}
+        {MBP   sky130_fd_pr__nfet_01v8     8    0.15 2 pbot bp   vcm  flip}
         {MWNN  sky130_fd_pr__nfet_01v8_lvt 12   0.35 4 inn  tgn  ntop}
-        {MBP   sky130_fd_pr__nfet_01v8     8    0.15 2 pbot bp   vcm}
         {MBN   sky130_fd_pr__nfet_01v8     8    0.15 2 nbot bp   vcm  flip}
     }
     {
@@ -541,7 +545,7 @@ foreach {block count} [list skavo_store_end 1 skavo_store_dummy 1 skavo_store_ce
 }
 
 # ports in the top cell, the globals at the row's left end
-foreach {net tier} {vdd 0 vss 0 inp 1 inn 1 vcm 1 vsw 3 park 3} {
+foreach {net tier} {vdd 0 vss 0 vcm 0 inp 1 inn 1 vsw 3 park 3} {
     lappend labels $net 1.0 [track_y $tier [lsearch [lindex $tier_globals $tier] $net]] metal1
 }
 foreach net $bus_nets {
