@@ -567,6 +567,35 @@ about 21 um for the capacitor pair and the widest tier, and 5.5 um more for elev
 pitch stays at 28.0 um. A wider bus pitch took only 9 fF off, because the metal3 coupling to xn falls
 slowly with spacing, and it raised the output coupling past its row, so it was not kept.
 
+Storage row: read-back on the redrawn row
+-----------------------------------------
+The read-back bench ran on each redrawn row's extraction (``signoff sim signoff/skavo.toml readback
+--samples 2``). Where one sample is given, the other run was stopped because the row had changed:
+
+==================================================  ============  ============  ============  ============
+Row                                                 Gain error    Offset        Gain spread   Offset spread
+==================================================  ============  ============  ============  ============
+first drawing, before the switched rail             6.13, 6.63%   38.6, 42.3    0.68, 0.77%   0.58, 0.71
+four tiers, 33.3 um                                 2.58%         26.8          0.21%         0.46
+28.0 um, inputs nearest the devices                 2.00%         26.1          0.17%         0.60
+selects ahead of plates, MBN flipped, dummy moved   1.99, 1.90%   5.94, 9.92    0.19, 0.18%   0.65, 0.64
+vcm beside the plates, MBP and MBN reordered        1.81, 1.91%   0.80, 4.70    0.16, 0.16%   0.37, 0.47
+==================================================  ============  ============  ============  ============
+
+All at tt, offsets in mV. The fourth row still read a common offset of about 5 mV on top of the
+amplifier's own. The extraction showed bp coupling 2.81 fF into ntop and 0.26 fF into ptop: in the
+hold-tie tier the ntop track lay next to the bp track. bp falls as the bottom plates open, and a top
+plate kicked at that moment is sampled before its gate can pull it back. The plate tracks now have only
+each other, vss and vcm beside them (vcm moved to the read tier's globals and runs beside the plates
+elsewhere), MBP and MBN each follow their own input gate, and the plate tracks of a pair start at the
+same column. bp now couples 1.96 and 2.00 fF into pbot and nbot, and 1.18 and 1.20 fF into ptop and
+ntop, and the mean offset of the two samples fell from 6.7 to 1.7 mV.
+
+The gain error stays near 1.9% against 0.69% on the schematic with its estimated loads, and only 0.3
+points of that follow the bus load. The rest is most likely write settling: the top plates carry 43
+and 46 fF of wiring (13 fF of it to their own bottom plate), and tgn and bp 45 and 44 fF, against the 2
+to 4 fF that the cell's schematic estimates, because those nets run through three tiers. We have not separated that part by a run yet.
+
 Intervals bench: the second pass at sf_cold started half switched
 -----------------------------------------------------------------
 In the CI run after the switched rails were built, 17 of the 40 sf_cold mismatch runs of

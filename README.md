@@ -51,15 +51,13 @@ reason; that list is printed at the end of every CI run.
 | Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 207 tt, 262 ss_cold, 186 ff_hot, 290 sf_cold, 177 fs_hot ps; static error 1.6, 13, 34, 12, 13 ps (both open at the hot corners) | `pfd_skew`, signoff sim |
 | Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 1.4 tt, 0.7 ss_cold, 3.2 ff_hot, 3.2 sf_cold, 2.2 fs_hot % worst over the range | `pump`, signoff sim |
 | Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns, before the switched rails; 3.5 to 10.5 ns over the crossing corners below | `overlap`, signoff sim |
-| Storage row DRC | 0 errors | 0 in Magic's full rules | `make pex` |
-| Storage row LVS | match | netgen: circuits match uniquely | `make pex` |
-| Storage row in signoff's drawn checks | DRC, LVS, pex | pass (KLayout and Magic DRC, LVS, extraction), area 110,880 um2 | `signoff run signoff/skavo_store.toml --only drawn` |
-| Read bus input capacitance, xp and xn (own row) | 800 fF | 695.1 and 697.0 fF at tt, extracted; outputs op and on 1,299 and 1,281 fF | `bus` of skavo_store.toml, signoff sim |
-| xp against xn (own row) | 1% | 0.27% at tt, extracted | `bus`, signoff sim |
-| Output-to-input coupling of the bus (own row) | 0.3% of 100 fF | 3.87% at tt, extracted (missed); the wiring alone gives 0.01% | `bus`, signoff sim |
-| Read-back gain error on the extracted row | 3% | 6.13 and 6.63% at tt, 4.90 and 6.51% at ss_cold, two samples each (missed) | `readback`, signoff sim |
-| Read-back offset on the extracted row | 6 mV | 38.6 and 42.3 mV at tt, 33.1 and 36.5 mV at ss_cold (missed) | `readback`, signoff sim |
-| Read-back gain and offset spread on the extracted row | 0.5%, 2 mV | 0.68 and 0.77% (missed), 0.58 and 0.71 mV at tt; 0.33 and 0.61% (missed), 1.77 and 3.24 mV (missed) at ss_cold | `readback`, signoff sim |
+| Storage row DRC, LVS, extraction, layout fault | 0 errors, match, LVS catches the fault | pass (KLayout and Magic DRC, netgen LVS, extraction, `read_switch_off_bus`), area 86,077 um2 at a 28.0 um cell pitch | `signoff run signoff/skavo_store.toml`, SIGNOFF PASS |
+| Read bus input capacitance, xp and xn (own row) | 250 fF | BUS_IN; outputs op and on 448.7 and 440.5 fF at tt | `bus` of skavo_store.toml, same run |
+| xp against xn (own row) | 1% | BUS_MATCH | `bus`, same run |
+| Output-to-input coupling of the bus (own row) | 0.3% of 100 fF | BUS_FB | `bus`, same run |
+| Read-back gain error on the extracted row | 3% | 1.81 and 1.91% at tt; 4.84 and 4.84% at ss_cold (missed) | `readback`, signoff sim, two samples at each corner |
+| Read-back offset on the extracted row | 6 mV | 0.80 and 4.70 mV at tt; 1.25 and 3.89 mV at ss_cold | `readback`, same runs |
+| Read-back gain and offset spread on the extracted row | 0.5%, 2 mV | 0.155 and 0.157%, 0.37 and 0.47 mV at tt; 0.97 and 0.99% (missed), 0.37 and 0.45 mV at ss_cold | `readback`, same runs |
 
 Figures marked CI run come from the whole `.ci/run` on a clean clone of commit d194f0c, which took 71
 minutes of wall time on 8 cores while other runs shared the machine. The `signoff sim` figures come
@@ -130,9 +128,9 @@ above its own channel of metal1 tracks:
 
 | Tier | Devices | Tracks that run the whole row |
 |---|---|---|
-| read | the eight read switches | vdd, vss |
-| write | the input transmission gates and the bottom-plate switches | inp, inn, vcm, vdd, vss |
-| hold tie | the tie NOR and the plate ties to vcm | vcm, vdd, vss |
+| read | the eight read switches | vdd, vss, vcm |
+| write | the input transmission gates and the bottom-plate switches | inp, inn, vdd, vss |
+| hold tie | the tie NOR and the plate ties to vcm | vdd, vss |
 | write driver | the driver chain on vsw and the three park clamps | vsw, park, vdd, vss |
 
 Every device terminal drops to its net's track on a metal2 column of its own, so wires can only meet at
@@ -144,10 +142,12 @@ The read bus runs on metal3 above the read tier, in the order vss, xp, xn, vss, 
 pitch, and only the read switches' own drops reach it. Each drop runs to the upper track of its pair,
 so every output drop crosses xp and xn alike and a differential output step couples no differential
 charge into the inputs. In the read tier the select tracks come before the plate tracks, so every plate
-drop crosses both lines of a select pair, whose edges are opposite. The read switches, the
-bottom-plate switches and the dummy's bus resets are ordered so that pbot and nbot, and xp and xn, have
-the same gate columns beside them. The extraction shows what is left: for cell 5, the net select charge
-into pbot and nbot differs by 0.02 fF and bp couples 2.58 fF into pbot and 2.37 fF into nbot.
+drop crosses both lines of a select pair, whose edges are opposite. Elsewhere the plate tracks have
+only each other, vss and vcm beside them, because an edge coupled into one top plate as its bottom plate
+opens is sampled with it. The read switches, the bottom-plate switches and the dummy's bus resets are
+ordered so that pbot and nbot, and xp and xn, have the same gate columns beside them. In the extraction
+of cell 5, bp couples 1.96 and 2.00 fF into pbot and nbot and 1.18 and 1.20 fF into ptop and ntop, and
+the net select charge into the two bottom plates differs by 0.02 fF.
 
 | Port | Description |
 |---|---|
