@@ -18,9 +18,10 @@ intervals: sampling intervals of the line on a held vctrl, one open-loop pulse
 .csparam sum_tol={sum_tol}
 .csparam tmax={tmax}
 
-* Only edge times are measured, so bypass and trtol=7 are fine. The step limit is what sets the
-* accuracy: the bottom-plate gate falls in about 100 ps, and meas interpolates linearly between points.
-.option bypass=1 trtol=7
+* Only edge times are measured, so trtol=7 is fine. The step limit is what sets the accuracy: the
+* bottom-plate gate falls in about 100 ps, and meas interpolates linearly between points. Bypass stays
+* off because it let the operating point stop with every node near vdd/2, buffers included (sf_cold).
+.option trtol=7
 
 vdd vdd 0 {vdd}
 vctrl vctrl 0 1

@@ -21,7 +21,7 @@
 * Power-down is released at 200 ns, ready follows after the full wake count at about 2.2 us, and the
 * first trigger captures a shaped pulse. The second trigger, 16 periods after the first readout,
 * captures the sine. The pulse is timed into the first capture window, which the sequencer fixes.
-.param release=200n trig1=2250n trig2=7000n
+.param pd_at=20n release=200n trig1=2250n trig2=7000n
 .param pulse_at=2349n tau=3n peak=0.225
 .param fin=62.5e6 amp=0.25 sine_from=6500n hold_from=7200n
 .csparam release={release} trig1={trig1} trig2={trig2}
@@ -47,7 +47,7 @@ rref vdd iref 1meg
 * logic inputs through kit buffers at the bench supply
 vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 15.9n 32n)
 vrst rstsrc 0 {vdd}
-vpd pdsrc 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+vpd pdsrc 0 pwl(0 0 {pd_at} 0 {pd_at+100p} {vdd} {release} {vdd} {release+100p} 0)
 vtrig trigsrc 0 pwl(0 0 {trig1} 0 {trig1+100p} {vdd} {trig1+40n} {vdd} {trig1+40.1n} 0
 + {trig2} 0 {trig2+100p} {vdd} {trig2+40n} {vdd} {trig2+40.1n} 0)
 xbclk clksrc 0 0 vbench vbench clk_ref sky130_fd_sc_hd__buf_2
@@ -63,6 +63,12 @@ cloadp outp 0 1.5p
 cloadn outn 0 1.5p
 xlready ready 0 0 vbench vbench ready_l sky130_fd_sc_hd__buf_2
 xlvalid valid 0 0 vbench vbench valid_l sky130_fd_sc_hd__buf_2
+
+* With pd high from the start the operating point did not converge (gmin and source stepping, then
+* the transient operating point), so the deck starts running from the lock value, as the macro bench
+* does, and asserts pd at 20 ns. The loop then parks and the rails switch off before the release.
+.ic v(xskavo.xcore.vctrl)=1.0266
+.ic v(xskavo.xcore.xdll.xpfd.holdb)=0
 
 .option trtol=1
 .control
