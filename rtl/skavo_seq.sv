@@ -108,11 +108,15 @@ module skavo_seq #(
   // The index and its window are loaded on the falling edge in the middle of each reset period. The
   // drivers turn the selects off 3 to 8 ns after amp_reset rises and on again after it falls, so a
   // decoder glitch while the index moves never reaches a cell, and the select of the cell just read
-  // outlasts valid. Neither has a reset: in reset they clear at the next falling edge.
-  always_ff @(negedge clk_ref) begin
-    cell_index <= readout ? count[6:2] : '0;
-    window     <= readout;
-  end
+  // outlasts valid. Both clear with park, so cell[4:0] is known in power-down with the clock stopped.
+  always_ff @(negedge clk_ref or posedge park)
+    if (park) begin
+      cell_index <= '0;
+      window     <= 1'b0;
+    end else begin
+      cell_index <= readout ? count[6:2] : '0;
+      window     <= readout;
+    end
 
   always_comb
     cell_select = window ? 32'd1 << cell_index : '0;
