@@ -104,7 +104,9 @@ doc/datasheet.rst.
      - Back-to-back triggers let the loop go without a comparison for many readouts.
      - Serious
      - After each readout, ready stays low for 16 reference periods while the loop runs.
-     - The sequencer RTL; the repeated-trigger case of the logic bench is not built yet.
+     - ``logic``: a trigger held high across ready captures back to back, and every ready after a
+       readout must come exactly 16 periods after run returns; 0 failures on the RTL and on the
+       synthesized netlist (signoff sim).
    * - C4
      - The select fell on the same clock edge as valid, so the SAR's sampling edge had no hold time.
      - Serious
@@ -147,7 +149,9 @@ doc/datasheet.rst.
      - Serious
      - ``trigger`` passes a two-flip-flop synchronizer; ``pd`` and ``rst_n`` pass a reset synchronizer
        that asserts at once and releases on the second reference edge, as ``park``.
-     - The sequencer RTL; the logic bench with random input phases is not built yet.
+     - ``logic``: 400 random scenarios put ``trigger``, ``pd`` and ``rst_n`` at random phases against
+       ``clk_ref`` in every state, against a cycle model of the sequencer; 0 failures on the RTL and on
+       the synthesized netlist with unit delays (signoff sim).
    * - D4
      - The bench budgets did not add up and ignored the measured rates.
      - Serious
@@ -159,8 +163,9 @@ doc/datasheet.rst.
      - Minor
      - The index changes on the falling edge in the middle of the reset period, at least 8 ns after
        the drivers' select enable fell and 16 ns before it rises.
-     - ``overlap`` and ``readback`` with that timing; the gate-level check of the flow's netlist is not
-       built yet.
+     - ``overlap`` and ``readback`` with that timing; ``logic`` fails any select that rises while
+       ``amp_reset`` is low or less than half a period after it rose, on the RTL and on the Yosys
+       netlist with unit delays (0 failures). The netlist of the routed flow is not simulated yet.
    * - D6
      - Gate delays spread 2.7 to 1 over the corners, too much for a 3 to 5 ns window.
      - Minor

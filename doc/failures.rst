@@ -472,9 +472,13 @@ In the CI run after the switched rails were built, 17 of the 40 sf_cold mismatch
 ``intervals`` printed no spread. In each, the first pass missed the 32 ns line sum and the second
 pass, at the corrected vctrl, computed an operating point with the line half switched: vctrlp at
 0.56 V instead of about 0.2 V and the detector's tap-16 inverter at 0.78 V. Tap 32 then fell before
-tap 0 and the pass found no edges. Holding the launcher's ``endb`` low in the operating point, the
-fix of the earlier false launch, does not cover this state. It is not repaired yet, and the row is
-open.
+tap 0 and the pass found no edges. The failing sample 7 of an 8-sample sf_cold run showed the cause:
+the bench buffers of ``clk_ref`` and ``run``, whose inputs sit at the rail, stood at 0.77 V with
+every node of the line near vdd/2, which is no solution of the circuit. With ``bypass=1`` ngspice
+skips a device's evaluation when its terminals move little, and the operating point stopped there.
+The same deck with bypass off found the right point in both passes (spread 566 ps^2) for about 30%
+more analysis time. The bench now runs with bypass off, and 16 sf_cold samples all gave a value
+(mean 529 ps^2).
 
 Loop bench: memory set by the device count
 ------------------------------------------

@@ -34,7 +34,7 @@ reason; that list is printed at the end of every CI run.
 |---|---|---|---|
 | Whole macro, 62.5 MHz sine SNDR | 40 dB at tt, 33 dB at every corner | 49.3 tt, 41.9 ss_cold, 51.7 ff_hot, 49.9 sf_cold, 44.2 fs_hot dB | `macro`, CI run |
 | Active power at tt | 1.5 mW | 1.415 mW: 1.206 analog while the line runs (0.638 while reading) and 0.208 for the sequencer, an upper bound from the tt Liberty with every pin switching each period | `macro`, CI run |
-| Sampling interval spread | 900 ps^2 | mean of 40 mismatch samples: 452 tt, 518 ss_cold, 705 ff_hot, 438 fs_hot ps^2; at sf_cold 17 of 40 runs gave no value (open, see `signoff/pending`), the other 23 average 535 ps^2 | `intervals`, CI run |
+| Sampling interval spread | 900 ps^2 | mean of 40 mismatch samples: 452 tt, 518 ss_cold, 705 ff_hot, 438 fs_hot ps^2 (CI run); sf_cold 529 ps^2, mean of 16 samples with bypass off (signoff sim), after 17 of 40 CI runs gave no value with bypass on | `intervals` |
 | Pulse survival at ss_cold | 0.70 | 0.879 lowest of 40 mismatch samples | `intervals`, CI run |
 | Read-back gain error | 3% | 0.82 tt, 1.11 ss_cold, 0.89 ff_hot, 0.97 sf_cold, 1.03 fs_hot %, worst of five samples | `readback`, CI run |
 | Read-back offset | 6 mV | 3.78 tt, 4.12 ss_cold, 4.06 ff_hot, 3.86 sf_cold, 3.69 fs_hot mV, worst of five samples | `readback`, CI run |
@@ -46,7 +46,9 @@ reason; that list is printed at the end of every CI run.
 | Offset left unsettled by the reset | 1% (own row) | 0.13 and 0.56 ss_cold, 0.02 and 0.23 fs_hot %, two mismatch samples, against the bus after a held dummy phase | `settle`, CI run |
 | Wake-up lock error | 50 ps | 6 tt, 14 ss_cold, 51 ff_hot, 12 sf_cold, 10 fs_hot ps (open at ff_hot) | `wake`, CI run |
 | Power-down current at ff_hot | 2 uA | 0.999 uA: 0.317 analog, 0.682 logic leakage from the ff_100C_1v95 Liberty | `pd`, CI run |
-| Wake-up from an empty loop capacitor, pd low, rst_n released | 50 ps | 38 ps tt; other corners not run | `wake_empty`, signoff sim |
+| Wake-up from an empty loop capacitor, pd low, rst_n released | 50 ps | 38 tt, 58 ss_cold, 101 ff_hot, 115 sf_cold, 39 fs_hot ps after 1.6 us; locks at every corner, under 50 ps from period 48 to 65 (open) | `wake_empty`, signoff sim |
+| Sequencer bench failures (RTL and Yosys netlist) | 0 | 0 and 0 over 400 random scenarios, 284 complete readouts each | `logic`, signoff sim |
+| Unknown sequencer outputs after reset (RTL and Yosys netlist) | 0 | 0 and 0 of 29,688 samples | `logic`, signoff sim |
 | Line rail at the first launch | | 1.798 V tt, 1.618 V at the 1.62 V corners, 54 ns after release | `wake`, signoff sim |
 | Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 207 tt, 262 ss_cold, 186 ff_hot, 290 sf_cold, 177 fs_hot ps; static error 1.6, 13, 34, 12, 13 ps (both open at the hot corners) | `pfd_skew`, signoff sim |
 | Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 1.4 tt, 0.7 ss_cold, 3.2 ff_hot, 3.2 sf_cold, 2.2 fs_hot % worst over the range | `pump`, signoff sim |
@@ -66,7 +68,7 @@ CPU a run in that CI run (ngspice's elapsed time on a shared machine, every deck
 
 | Bench | Runs | Seconds a run | Settings |
 |---|---|---|---|
-| `intervals` | 200 | 30 to 136, median 59 | one open-loop pass, bypass and trtol=7 (checked against reltol=1e-4: spread within 1.8 ps^2, width ratio within 0.0012) |
+| `intervals` | 200 | 30 to 136, median 59 | one open-loop pass, trtol=7 (checked against reltol=1e-4 with bypass on: spread within 1.8 ps^2, width ratio within 0.0012); bypass is now off, which cost about 30% more analysis time on the failing sf_cold sample |
 | `readback` | 25 | 299 to 488, median 377 | trtol=3 (checked on four reads against reltol=1e-4: within 0.25 mV, 0.02 mV between cells; trtol=7 moved them by 1.1 mV) |
 | `macro` | 5 | 770 to 923 | trtol=1, forced by the d_cosim sequencer |
 | `wake` | 5 | 572 to 599 | 25 ps maximum step |
