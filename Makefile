@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS  := $(wildcard signoff/*.toml)
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all build netlists rtl synth views pytest signoff test typ mc layout pex model clean
+.PHONY: all build netlists rtl synth views pytest signoff test typ mc logic flow layout pex model clean
 
 all: build
 
@@ -60,6 +60,13 @@ test: build pytest signoff
 # the whole macro from power-down release: pulse and sine captures, readouts, doc/typ_captures.png
 typ: build
 	signoff sim benches/typ.toml typ --corner tt
+
+# the sequencer's Icarus benches, and its route through the stock OpenROAD flow
+logic: synth
+	$(PYTHON) benches/logic/logic_bench.py --out build/logic
+
+flow:
+	$(PYTHON) flow/route.py
 
 # the mismatch rows of the line and the array, at their corners and samples, for use while designing
 mc: build

@@ -165,7 +165,8 @@ doc/datasheet.rst.
        the drivers' select enable fell and 16 ns before it rises.
      - ``overlap`` and ``readback`` with that timing; ``logic`` fails any select that rises while
        ``amp_reset`` is low or less than half a period after it rose, on the RTL and on the Yosys
-       netlist with unit delays (0 failures). The netlist of the routed flow is not simulated yet.
+       netlist with unit delays (0 failures). The routed netlist is not simulated: with unit delays its
+       clock buffers let data race through the trigger synchronizer, and the flow writes no SDF yet.
    * - D6
      - Gate delays spread 2.7 to 1 over the corners, too much for a 3 to 5 ns window.
      - Minor

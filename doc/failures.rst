@@ -493,3 +493,13 @@ gmin stepping, source stepping and then the transient operating point all fail, 
 low at the start, and with the parked vctrl and the detector's reset given as initial conditions
 the transient operating point ran for 14 CPU minutes without ending. The cause is not found, and
 make typ has no figure.
+
+Sequencer bench on the routed netlist: races through the clock tree
+------------------------------------------------------------------
+The sequencer bench passes on the RTL and on the Yosys netlist with unit delays, but on the routed
+netlist of the OpenROAD flow it gave 69,049 failures: the readout started one period early. With
+every cell at 0.01 ns, the clock buffers that the tree inserted delay some flip-flops' clocks by
+more than a flip-flop's own delay, so the trigger synchronizer's second stage took the first stage's
+new value on the same edge. This is the unit-delay model, not the circuit (the flow's hold slack is
+positive at both corners). The routed netlist needs the flow's delays in SDF to be simulated; the
+flow bench does not run it.

@@ -46,7 +46,7 @@ def main():
     args = parser.parse_args()
 
     root = Path.cwd()
-    out = Path(args.out)
+    out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
     if not (root / NETLIST).is_file():

@@ -49,6 +49,8 @@ reason; that list is printed at the end of every CI run.
 | Wake-up from an empty loop capacitor, pd low, rst_n released | 50 ps | 38 tt, 58 ss_cold, 101 ff_hot, 115 sf_cold, 39 fs_hot ps after 1.6 us; locks at every corner, under 50 ps from period 48 to 65 (open) | `wake_empty`, signoff sim |
 | Sequencer bench failures (RTL and Yosys netlist) | 0 | 0 and 0 over 400 random scenarios, 284 complete readouts each | `logic`, signoff sim |
 | Unknown sequencer outputs after reset (RTL and Yosys netlist) | 0 | 0 and 0 of 29,688 samples | `logic`, signoff sim |
+| Sequencer through the stock OpenROAD flow, routed: violations | 0 | 0 (route DRC, unrouted nets, antenna nets) | `flow`, signoff sim |
+| Worst setup and hold slack, ss_n40C_1v60 and ff_n40C_1v95 Liberty, 5% derate, after routing | 0 ns | setup 5.30 ns (slow), hold 0.097 ns (fast) | `flow`, signoff sim |
 | Line rail at the first launch | | 1.798 V tt, 1.618 V at the 1.62 V corners, 54 ns after release | `wake`, signoff sim |
 | Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 207 tt, 262 ss_cold, 186 ff_hot, 290 sf_cold, 177 fs_hot ps; static error 1.6, 13, 34, 12, 13 ps (both open at the hot corners) | `pfd_skew`, signoff sim |
 | Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 1.4 tt, 0.7 ss_cold, 3.2 ff_hot, 3.2 sf_cold, 2.2 fs_hot % worst over the range | `pump`, signoff sim |
@@ -113,12 +115,14 @@ settling (52 ns at ff_rc_high, counted from the select's edge) still ends more t
 make typ     # whole macro at 1.8 V and 27 C from power-down release: pulse and sine captures, both read out, doc/typ_captures.png
 make test    # the project's own tests, then signoff run on every configuration in signoff/, then the pending list
 make mc      # the mismatch rows of the line and the array at their corners and samples
+make logic   # the sequencer bench and reset test in Icarus, on the RTL and the Yosys netlist
+make flow    # the sequencer through the stock OpenROAD flow for sky130hd, with its violations and slack
 ```
 
 ## Tools
 
 The project needs xschem, ngspice 45 with d_cosim and Icarus Verilog (ivlng), Icarus Verilog, Yosys
-with read_slang, Python 3 with numpy, pytest and matplotlib, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+with read_slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
 project's sign-off command. Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
@@ -129,9 +133,9 @@ OPEN means that everything that failed is on the pending list.
 | `xschem/` | leaf cells: stage, replica, pump, bias, amplifier, cell, dummy cell |
 | `spice/` | levels above the leaves: detector, launcher, line, DLL, drivers, array, core, `skavo` |
 | `rtl/` | the sequencer and its port view for d_cosim |
-| `benches/` | one ngspice deck a bench |
+| `benches/` | one ngspice deck a bench; `benches/logic/` the sequencer's Icarus benches |
 | `tools/` | the project's measurements: sine-fit SNDR, read-back gains and offsets, logic leakage |
-| `flow/` | Yosys synthesis of the sequencer for its leakage |
+| `flow/` | Yosys synthesis of the sequencer for its leakage; its route through the stock OpenROAD flow (config, SDC, report) |
 | `signoff/` | `skavo.toml`, the copy of the locked limits, the pending list |
 | `doc/` | design review, design failures, datasheet |
 | `tests/` | tests of the measurements and their inputs |
