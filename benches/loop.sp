@@ -1,11 +1,16 @@
 * skavo readout amplifier loop gains, read and reset configurations
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/skavo_bias.spice
-.include build/xschem/skavo_amp.spice
 .include build/xschem/skavo_cell.spice
 .include build/xschem/skavo_dummy.spice
 .param vdd=1.8
 .param vstore=0.25
+.csparam supply={vdd}
+.csparam vstore={vstore}
+
+* The amplifier leaf, netlisted with the gates of each common-mode loop brought out as ports
+* (tools/loop_view.py), so that every loop can be broken on one circuit.
+.include build/bench/skavo_amp_cmopen.spice
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -16,296 +21,203 @@ rref iref 0 1meg
 vpd pd 0 0
 xbias iref pd vbn vbp vdd 0 skavo_bias
 
-* Each loop is opened with 1 GH for the DC point and 1 F to inject. The floating bus gets its
-* DC point from gigaohm resistors, and a source in series with the feedback resistor stands
-* for the charge of a full-scale cell (op near 0.85 V, on near 0.35 V).
+* The differential loop is opened at the amplifier's inputs: 1 GH carries the DC point and 1 F
+* injects, and a second amplifier on the bus stands in for the opened inputs' load. For the
+* common-mode loops the differential loop is closed again (the break shorted, the injection and the
+* stand-in taken off), and each is measured by a series source at its gates, which see a high
+* impedance, so T = -v(return)/v(gate). The four measurements share one amplifier and one 32-cell
+* bus, which keeps the run near 1 GB.
+xamp xp xn op on vcm vbn vbp pd vdd 0 0 cm1 cm1x cm2 cm2x skavo_amp_cmopen
+lbrkp bp xp 1g
+lbrkn bn xn 1g
+cinjp xp jp 1
+cinjn xn jn 1
+vinjp jp 0 0 ac 0.5
+vinjn jn 0 0 ac -0.5
+vinj1 cm1x cm1 0 ac 0
+vinj2 cm2x cm2 0 ac 0
+xrep rp rn rop ron vcm vbn vbp pd vdd 0 0 cm1r cm1r cm2r cm2r skavo_amp_cmopen
+rrepp bp rp 1m
+rrepn bn rn 1m
+rrepdcp rp vcm 1g
+rrepdcn rn vcm 1g
+crepp rop 0 1.7p
+crepn ron 0 1.7p
 
-* differential loop, read: cell k selected, opened at the amplifier inputs
-* (a second amplifier on the bus stands in for the opened input)
-xampa iap ian oap oan vcm vbn vbp pd vdd 0 0 skavo_amp
-xrepa bap ban rap ran vcm vbn vbp pd vdd 0 0 skavo_amp
-crepap rap 0 1.7p
-crepan ran 0 1.7p
-lbrkap bap iap 1g
-lbrkan ban ian 1g
-cinjap iap jap 1
-cinjan ian jan 1
-vinjap jap 0 0 ac 0.5
-vinjan jan 0 0 ac -0.5
-xcella 0 vcm vcm vcm vdd 0 bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea1 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea2 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea3 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea4 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea5 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea6 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea7 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea8 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea9 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea10 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea11 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea12 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea13 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea14 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea15 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea16 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea17 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea18 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea19 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea20 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea21 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea22 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea23 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea24 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea25 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea26 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea27 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea28 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea29 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea30 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xidlea31 0 vcm vcm vcm 0 vdd bap ban oap oan 0 vdd vdd 0 skavo_cell
-xdummya 0 vdd 0 vdd vcm bap ban oap oan vdd 0 skavo_dummy
-cdacap oap 0 1.5p
-cdacan oan 0 1.5p
-cwoap oap 0 200f
-cwoan oan 0 200f
-cwxap bap 0 200f
-cwxan ban 0 200f
-vstap oap stap {vstore}
-vstan oan stan {-vstore}
-rfbap stap bap 10g
-rfban stan ban 10g
-rbusap bap vcm 1g
-rbusan ban vcm 1g
+* bus: cell 1 selected for the read, the dummy cell for the reset, 31 idle cells
+vsel sel 0 {vdd}
+vselb selb 0 0
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+xcell1 0 vcm vcm vcm sel selb bp bn op on 0 vdd vdd 0 skavo_cell
+xidle2 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle3 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle4 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle5 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle6 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle7 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle8 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle9 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle10 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle11 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle12 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle13 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle14 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle15 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle16 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle17 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle18 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle19 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle20 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle21 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle22 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle23 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle24 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle25 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle26 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle27 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle28 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle29 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle30 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle31 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xidle32 0 vcm vcm vcm 0 vdd bp bn op on 0 vdd vdd 0 skavo_cell
+xdummy rst rstb 0 vdd vcm bp bn op on vdd 0 skavo_dummy
 
-* differential loop, reset: dummy cell connected
-xampz izp izn ozp ozn vcm vbn vbp pd vdd 0 0 skavo_amp
-xrepz bzp bzn rzp rzn vcm vbn vbp pd vdd 0 0 skavo_amp
-crepzp rzp 0 1.7p
-crepzn rzn 0 1.7p
-lbrkzp bzp izp 1g
-lbrkzn bzn izn 1g
-cinjzp izp jzp 1
-cinjzn izn jzn 1
-vinjzp jzp 0 0 ac 0.5
-vinjzn jzn 0 0 ac -0.5
-xcellz 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez1 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez2 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez3 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez4 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez5 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez6 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez7 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez8 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez9 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez10 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez11 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez12 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez13 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez14 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez15 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez16 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez17 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez18 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez19 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez20 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez21 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez22 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez23 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez24 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez25 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez26 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez27 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez28 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez29 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez30 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xidlez31 0 vcm vcm vcm 0 vdd bzp bzn ozp ozn 0 vdd vdd 0 skavo_cell
-xdummyz vdd 0 0 vdd vcm bzp bzn ozp ozn vdd 0 skavo_dummy
-cdaczp ozp 0 1.5p
-cdaczn ozn 0 1.5p
-cwozp ozp 0 200f
-cwozn ozn 0 200f
-cwxzp bzp 0 200f
-cwxzn bzn 0 200f
-vstzp ozp stzp {0}
-vstzn ozn stzn {0}
-rfbzp stzp bzp 10g
-rfbzn stzn bzn 10g
-rbuszp bzp vcm 1g
-rbuszn bzn vcm 1g
+* SAR load and wire estimates
+cdacp op 0 1.5p
+cdacn on 0 1.5p
+cwop op 0 200f
+cwon on 0 200f
+cwxp bp 0 200f
+cwxn bn 0 200f
 
-* Copy of skavo_amp with the load gates of each CMFB brought out, so that the loop can be
-* opened there. Made from the amplifier netlist; remake it whenever the amplifier changes.
-.include build/bench/skavo_amp_cmopen.spice
+* The floating bus gets its DC point from gigaohm resistors, and a source in series with the
+* feedback resistor stands for the charge of a full-scale cell in the read (op near 0.85 V, on
+* near 0.35 V); the reset holds none.
+vstp op stp {vstore}
+vstn on stn {-vstore}
+rfbp stp bp 10g
+rfbn stn bn 10g
+rbusp bp vcm 1g
+rbusn bn vcm 1g
 
-
-* first-stage CM loop opened, read configuration
-xampc bcp bcn ocp ocn vcm vbn vbp pd vdd 0 0 cm1s cm1d cm2c cm2c skavo_amp_cmopen
-xcellc 0 vcm vcm vcm vdd 0 bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec1 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec2 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec3 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec4 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec5 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec6 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec7 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec8 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec9 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec10 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec11 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec12 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec13 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec14 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec15 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec16 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec17 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec18 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec19 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec20 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec21 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec22 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec23 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec24 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec25 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec26 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec27 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec28 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec29 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec30 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xidlec31 0 vcm vcm vcm 0 vdd bcp bcn ocp ocn 0 vdd vdd 0 skavo_cell
-xdummyc 0 vdd 0 vdd vcm bcp bcn ocp ocn vdd 0 skavo_dummy
-cdaccp ocp 0 1.5p
-cdaccn ocn 0 1.5p
-cwocp ocp 0 200f
-cwocn ocn 0 200f
-cwxcp bcp 0 200f
-cwxcn bcn 0 200f
-vstcp ocp stcp {vstore}
-vstcn ocn stcn {-vstore}
-rfbcp stcp bcp 10g
-rfbcn stcn bcn 10g
-rbuscp bcp vcm 1g
-rbuscn bcn vcm 1g
-l1 cm1s cm1d 1g
-c1 cm1d inj1 1
-v1 inj1 0 0 ac 1
-
-* second-stage CM loop opened, read configuration
-xampd bdp bdn odp odn vcm vbn vbp pd vdd 0 0 cm1e cm1e cm2s cm2d skavo_amp_cmopen
-xcelld 0 vcm vcm vcm vdd 0 bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled1 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled2 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled3 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled4 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled5 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled6 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled7 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled8 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled9 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled10 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled11 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled12 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled13 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled14 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled15 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled16 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled17 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled18 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled19 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled20 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled21 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled22 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled23 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled24 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled25 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled26 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled27 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled28 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled29 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled30 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xidled31 0 vcm vcm vcm 0 vdd bdp bdn odp odn 0 vdd vdd 0 skavo_cell
-xdummyd 0 vdd 0 vdd vcm bdp bdn odp odn vdd 0 skavo_dummy
-cdacdp odp 0 1.5p
-cdacdn odn 0 1.5p
-cwodp odp 0 200f
-cwodn odn 0 200f
-cwxdp bdp 0 200f
-cwxdn bdn 0 200f
-vstdp odp stdp {vstore}
-vstdn odn stdn {-vstore}
-rfbdp stdp bdp 10g
-rfbdn stdn bdn 10g
-rbusdp bdp vcm 1g
-rbusdn bdn vcm 1g
-l2 cm2s cm2d 1g
-c2 cm2d inj2 1
-v2 inj2 0 0 ac 1
 .option trtol=1
 .control
 set num_threads=1
-save oap oan bap ban iap ian bzp bzn izp izn cm1s cm1d cm2s cm2d
+save op on xp xn bp bn cm1 cm1x cm2 cm2x
 op
-let outd = v(oap) - v(oan)
-let outc = (v(oap) + v(oan)) / 2
+let outd = v(op) - v(on)
+let outc = (v(op) + v(on)) / 2
 echo "read_out_diff_v = $&outd"
 echo "read_out_cm_v = $&outc"
+
+* differential loop, read configuration
+
 ac dec 40 10k 10g
-let loops = 4
-let pm = vector(4)
-let ugf = vector(4)
-let gain = vector(4)
-let k = 0
-while k < loops
-  if k = 0
-    let tr = -(v(bap) - v(ban)) / (v(iap) - v(ian))
-  end
-  if k = 1
-    let tr = -(v(bzp) - v(bzn)) / (v(izp) - v(izn))
-  end
-  if k = 2
-    let tr = -v(cm1s) / v(cm1d)
-  end
-  if k = 3
-    let tr = -v(cm2s) / v(cm2d)
-  end
-  let trdb = db(tr)
-  let trph = 180 / pi * cph(tr)
-  let fu = -1
-  meas ac fu when trdb=0 fall=1
-  if fu > 0
-    meas ac phu find trph at=$&fu
-    let pm[k] = 180 + phu
-    let ugf[k] = fu / 1e6
-  else
-    let pm[k] = -999
-    let ugf[k] = -1
-  end
-  let gain[k] = trdb[0]
-  let k = k + 1
+let tr = -(v(bp) - v(bn)) / (v(xp) - v(xn))
+let trdb = db(tr)
+let trph = 180 / pi * cph(tr)
+let fu = -1
+let phu = -1179
+meas ac fu when trdb=0 fall=1
+if fu > 0
+  meas ac phu find trph at=$&fu
 end
-let pmd = pm[0]
-let pmz = pm[1]
-let pm1 = pm[2]
-let pm2 = pm[3]
-let ug0 = ugf[0]
-let ugz = ugf[1]
-let ug1 = ugf[2]
-let ug2 = ugf[3]
-let g0 = gain[0]
-let g1 = gain[2]
-let g2 = gain[3]
-echo "pm_deg = $&pmd"
-echo "pm_reset_deg = $&pmz"
-echo "pm_cm1_deg = $&pm1"
-echo "pm_cm2_deg = $&pm2"
-echo "ugf_mhz = $&ug0"
-echo "ugf_reset_mhz = $&ugz"
-echo "ugf_cm1_mhz = $&ug1"
-echo "ugf_cm2_mhz = $&ug2"
-echo "loop_gain_db = $&g0"
-echo "loop_gain_cm1_db = $&g1"
-echo "loop_gain_cm2_db = $&g2"
+let pm_read = 180 + phu
+let ugf_read = fu / 1e6
+let gain_read = trdb[0]
+set pm_read = "$&pm_read"
+set ugf_read = "$&ugf_read"
+set gain_read = "$&gain_read"
+
+* differential loop, reset configuration: cell 1 off, the dummy cell on, no stored charge
+alter vsel dc = 0
+alter vselb dc = $&supply
+alter vrst dc = $&supply
+alter vrstb dc = 0
+alter vstp dc = 0
+alter vstn dc = 0
+ac dec 40 10k 10g
+let tr = -(v(bp) - v(bn)) / (v(xp) - v(xn))
+let trdb = db(tr)
+let trph = 180 / pi * cph(tr)
+let fu = -1
+let phu = -1179
+meas ac fu when trdb=0 fall=1
+if fu > 0
+  meas ac phu find trph at=$&fu
+end
+let pm_reset = 180 + phu
+let ugf_reset = fu / 1e6
+let gain_reset = trdb[0]
+set pm_reset = "$&pm_reset"
+set ugf_reset = "$&ugf_reset"
+set gain_reset = "$&gain_reset"
+
+* first-stage CM loop, read configuration
+alter vsel dc = $&supply
+alter vselb dc = 0
+alter vrst dc = 0
+alter vrstb dc = $&supply
+alter vstp dc = $&vstore
+alter vstn dc = -$&vstore
+alter lbrkp = 1e-12
+alter lbrkn = 1e-12
+alter cinjp = 1e-21
+alter cinjn = 1e-21
+alter rrepp = 1e12
+alter rrepn = 1e12
+alter vinjp acmag = 0
+alter vinjn acmag = 0
+alter vinj1 acmag = 1
+ac dec 40 10k 10g
+let tr = -v(cm1) / v(cm1x)
+let trdb = db(tr)
+let trph = 180 / pi * cph(tr)
+let fu = -1
+let phu = -1179
+meas ac fu when trdb=0 fall=1
+if fu > 0
+  meas ac phu find trph at=$&fu
+end
+let pm_cm1 = 180 + phu
+let ugf_cm1 = fu / 1e6
+let gain_cm1 = trdb[0]
+set pm_cm1 = "$&pm_cm1"
+set ugf_cm1 = "$&ugf_cm1"
+set gain_cm1 = "$&gain_cm1"
+
+* second-stage CM loop, read configuration
+alter vinj1 acmag = 0
+alter vinj2 acmag = 1
+ac dec 40 10k 10g
+let tr = -v(cm2) / v(cm2x)
+let trdb = db(tr)
+let trph = 180 / pi * cph(tr)
+let fu = -1
+let phu = -1179
+meas ac fu when trdb=0 fall=1
+if fu > 0
+  meas ac phu find trph at=$&fu
+end
+let pm_cm2 = 180 + phu
+let ugf_cm2 = fu / 1e6
+let gain_cm2 = trdb[0]
+set pm_cm2 = "$&pm_cm2"
+set ugf_cm2 = "$&ugf_cm2"
+set gain_cm2 = "$&gain_cm2"
+
+echo "pm_deg = $pm_read"
+echo "pm_reset_deg = $pm_reset"
+echo "pm_cm1_deg = $pm_cm1"
+echo "pm_cm2_deg = $pm_cm2"
+echo "ugf_mhz = $ugf_read"
+echo "ugf_reset_mhz = $ugf_reset"
+echo "ugf_cm1_mhz = $ugf_cm1"
+echo "ugf_cm2_mhz = $ugf_cm2"
+echo "loop_gain_db = $gain_read"
+echo "loop_gain_cm1_db = $gain_cm1"
+echo "loop_gain_cm2_db = $gain_cm2"
 rusage all
 .endc
 .end

@@ -484,7 +484,15 @@ Loop bench: memory set by the device count
 ------------------------------------------
 The loop bench peaks at 3.4 GB, over the 2 GB aim, and an operating point alone took 3.1 GB, with
 or without KLU. Its save list was already short: the memory comes from its four configurations,
-each with a 32-cell bus, about 0.7 MB for each kit transistor in ngspice. It is not reduced yet.
+each with a 32-cell bus, about 0.7 MB for each kit transistor in ngspice. The bench now measures
+all four loops on one amplifier and one bus, changing the configuration with ``alter`` between AC
+runs: the differential loop is opened at the inputs as before, and closed again for the two
+common-mode loops, which are measured by a series source at their gates. A first try measured the
+differential loop by a series source too and gave 138 degrees against 87 at tt, because the bus and
+the input pair have impedances of the same order there, so that loop keeps its break and the
+stand-in amplifier. The run now peaks at 886 MB, and the four phase margins agree with the old bench
+within 0.3 degrees at every corner (read 87.0, 83.7, 83.3, 86.6, 82.7 at tt, ss_cold, ff_hot, sf_cold,
+fs_hot). The planted Miller fault still reads 20 degrees at tt.
 
 make typ: no operating point on the design with switched rails
 --------------------------------------------------------------

@@ -75,7 +75,7 @@ CPU a run in that CI run (ngspice's elapsed time on a shared machine, every deck
 | `macro` | 5 | 770 to 923 | trtol=1, forced by the d_cosim sequencer |
 | `wake` | 5 | 572 to 599 | 25 ps maximum step |
 | `settle` | 9 | 44 to 56 | trtol=1, a second run of each sample with the dummy phase held |
-| `loop` | 5 | 37 to 55 | AC; peaks at 3.4 GB, over the 2 GB aim, because its four configurations each carry a 32-cell bus |
+| `loop` | 5 | 7 to 14 (signoff sim) | AC; one amplifier and one 32-cell bus for all four loops, 886 MB peak (37 to 55 s and 3.4 GB in the CI run, with four circuits) |
 | `pd` | 1 | 58 | |
 
 ## Crossing corners
