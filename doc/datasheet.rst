@@ -55,7 +55,7 @@ Ports
    * - ``cell[4:0]``
      - digital out
      - index of the cell being read; changes on the falling edge of ``clk_ref`` in the middle of each
-       reset period
+       reset period, and is 0 from the moment ``pd`` or ``rst_n`` asserts, with the clock stopped too
 
 Timing
 ------
