@@ -10,7 +10,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS  := $(wildcard signoff/*.toml)
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all build netlists rtl synth views layout pex layout-png pytest signoff test typ mc model clean
+.PHONY: all build netlists rtl synth views layout pex layout-png pytest signoff test typ mc logic flow model clean
 
 all: build
 
@@ -62,6 +62,13 @@ test: build pytest signoff
 # the whole macro from power-down release: pulse and sine captures, readouts, doc/typ_captures.png
 typ: build
 	signoff sim benches/typ.toml typ --corner tt
+
+# the sequencer's Icarus benches, and its route through the stock OpenROAD flow
+logic: synth
+	$(PYTHON) benches/logic/logic_bench.py --out build/logic
+
+flow:
+	$(PYTHON) flow/route.py
 
 # the mismatch rows of the line and the array, at their corners and samples, for use while designing
 mc: build

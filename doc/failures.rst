@@ -602,15 +602,27 @@ In the CI run after the switched rails were built, 17 of the 40 sf_cold mismatch
 ``intervals`` printed no spread. In each, the first pass missed the 32 ns line sum and the second
 pass, at the corrected vctrl, computed an operating point with the line half switched: vctrlp at
 0.56 V instead of about 0.2 V and the detector's tap-16 inverter at 0.78 V. Tap 32 then fell before
-tap 0 and the pass found no edges. Holding the launcher's ``endb`` low in the operating point, the
-fix of the earlier false launch, does not cover this state. It is not repaired yet, and the row is
-open.
+tap 0 and the pass found no edges. The failing sample 7 of an 8-sample sf_cold run showed the cause:
+the bench buffers of ``clk_ref`` and ``run``, whose inputs sit at the rail, stood at 0.77 V with
+every node of the line near vdd/2, which is no solution of the circuit. With ``bypass=1`` ngspice
+skips a device's evaluation when its terminals move little, and the operating point stopped there.
+The same deck with bypass off found the right point in both passes (spread 566 ps^2) for about 30%
+more analysis time. The bench now runs with bypass off, and 16 sf_cold samples all gave a value
+(mean 529 ps^2).
 
 Loop bench: memory set by the device count
 ------------------------------------------
 The loop bench peaks at 3.4 GB, over the 2 GB aim, and an operating point alone took 3.1 GB, with
 or without KLU. Its save list was already short: the memory comes from its four configurations,
-each with a 32-cell bus, about 0.7 MB for each kit transistor in ngspice. It is not reduced yet.
+each with a 32-cell bus, about 0.7 MB for each kit transistor in ngspice. The bench now measures
+all four loops on one amplifier and one bus, changing the configuration with ``alter`` between AC
+runs: the differential loop is opened at the inputs as before, and closed again for the two
+common-mode loops, which are measured by a series source at their gates. A first try measured the
+differential loop by a series source too and gave 138 degrees against 87 at tt, because the bus and
+the input pair have impedances of the same order there, so that loop keeps its break and the
+stand-in amplifier. The run now peaks at 886 MB, and the four phase margins agree with the old bench
+within 0.3 degrees at every corner (read 87.0, 83.7, 83.3, 86.6, 82.7 at tt, ss_cold, ff_hot, sf_cold,
+fs_hot). The planted Miller fault still reads 20 degrees at tt.
 
 make typ: no operating point on the design with switched rails
 --------------------------------------------------------------
@@ -619,3 +631,13 @@ gmin stepping, source stepping and then the transient operating point all fail, 
 low at the start, and with the parked vctrl and the detector's reset given as initial conditions
 the transient operating point ran for 14 CPU minutes without ending. The cause is not found, and
 make typ has no figure.
+
+Sequencer bench on the routed netlist: races through the clock tree
+------------------------------------------------------------------
+The sequencer bench passes on the RTL and on the Yosys netlist with unit delays, but on the routed
+netlist of the OpenROAD flow it gave 69,049 failures: the readout started one period early. With
+every cell at 0.01 ns, the clock buffers that the tree inserted delay some flip-flops' clocks by
+more than a flip-flop's own delay, so the trigger synchronizer's second stage took the first stage's
+new value on the same edge. This is the unit-delay model, not the circuit (the flow's hold slack is
+positive at both corners). The routed netlist needs the flow's delays in SDF to be simulated; the
+flow bench does not run it.

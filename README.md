@@ -34,7 +34,7 @@ reason; that list is printed at the end of every CI run.
 |---|---|---|---|
 | Whole macro, 62.5 MHz sine SNDR | 40 dB at tt, 33 dB at every corner | 49.3 tt, 41.9 ss_cold, 51.7 ff_hot, 49.9 sf_cold, 44.2 fs_hot dB | `macro`, CI run |
 | Active power at tt | 1.5 mW | 1.415 mW: 1.206 analog while the line runs (0.638 while reading) and 0.208 for the sequencer, an upper bound from the tt Liberty with every pin switching each period | `macro`, CI run |
-| Sampling interval spread | 900 ps^2 | mean of 40 mismatch samples: 452 tt, 518 ss_cold, 705 ff_hot, 438 fs_hot ps^2; at sf_cold 17 of 40 runs gave no value (open, see `signoff/pending`), the other 23 average 535 ps^2 | `intervals`, CI run |
+| Sampling interval spread | 900 ps^2 | mean of 40 mismatch samples: 452 tt, 518 ss_cold, 705 ff_hot, 438 fs_hot ps^2 (CI run); sf_cold 529 ps^2, mean of 16 samples with bypass off (signoff sim), after 17 of 40 CI runs gave no value with bypass on | `intervals` |
 | Pulse survival at ss_cold | 0.70 | 0.879 lowest of 40 mismatch samples | `intervals`, CI run |
 | Read-back gain error | 3% | 0.82 tt, 1.11 ss_cold, 0.89 ff_hot, 0.97 sf_cold, 1.03 fs_hot %, worst of five samples | `readback`, CI run |
 | Read-back offset | 6 mV | 3.78 tt, 4.12 ss_cold, 4.06 ff_hot, 3.86 sf_cold, 3.69 fs_hot mV, worst of five samples | `readback`, CI run |
@@ -46,7 +46,11 @@ reason; that list is printed at the end of every CI run.
 | Offset left unsettled by the reset | 1% (own row) | 0.13 and 0.56 ss_cold, 0.02 and 0.23 fs_hot %, two mismatch samples, against the bus after a held dummy phase | `settle`, CI run |
 | Wake-up lock error | 50 ps | 6 tt, 14 ss_cold, 51 ff_hot, 12 sf_cold, 10 fs_hot ps (open at ff_hot) | `wake`, CI run |
 | Power-down current at ff_hot | 2 uA | 0.999 uA: 0.317 analog, 0.682 logic leakage from the ff_100C_1v95 Liberty | `pd`, CI run |
-| Wake-up from an empty loop capacitor, pd low, rst_n released | 50 ps | 38 ps tt; other corners not run | `wake_empty`, signoff sim |
+| Wake-up from an empty loop capacitor, pd low, rst_n released | 50 ps | 38 tt, 58 ss_cold, 101 ff_hot, 115 sf_cold, 39 fs_hot ps after 1.6 us; locks at every corner, under 50 ps from period 48 to 65 (open) | `wake_empty`, signoff sim |
+| Sequencer bench failures (RTL and Yosys netlist) | 0 | 0 and 0 over 400 random scenarios, 284 complete readouts each | `logic`, signoff sim |
+| Unknown sequencer outputs after reset (RTL and Yosys netlist) | 0 | 0 and 0 of 29,688 samples | `logic`, signoff sim |
+| Sequencer through the stock OpenROAD flow, routed: violations | 0 | 0 (route DRC, unrouted nets, antenna nets) | `flow`, signoff sim |
+| Worst setup and hold slack, ss_n40C_1v60 and ff_n40C_1v95 Liberty, 5% derate, after routing | 0 ns | setup 5.30 ns (slow), hold 0.097 ns (fast) | `flow`, signoff sim |
 | Line rail at the first launch | | 1.798 V tt, 1.618 V at the 1.62 V corners, 54 ns after release | `wake`, signoff sim |
 | Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 207 tt, 262 ss_cold, 186 ff_hot, 290 sf_cold, 177 fs_hot ps; static error 1.6, 13, 34, 12, 13 ps (both open at the hot corners) | `pfd_skew`, signoff sim |
 | Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 1.4 tt, 0.7 ss_cold, 3.2 ff_hot, 3.2 sf_cold, 2.2 fs_hot % worst over the range | `pump`, signoff sim |
@@ -73,12 +77,12 @@ CPU a run in that CI run (ngspice's elapsed time on a shared machine, every deck
 
 | Bench | Runs | Seconds a run | Settings |
 |---|---|---|---|
-| `intervals` | 200 | 30 to 136, median 59 | one open-loop pass, bypass and trtol=7 (checked against reltol=1e-4: spread within 1.8 ps^2, width ratio within 0.0012) |
+| `intervals` | 200 | 30 to 136, median 59 | one open-loop pass, trtol=7 (checked against reltol=1e-4 with bypass on: spread within 1.8 ps^2, width ratio within 0.0012); bypass is now off, which cost about 30% more analysis time on the failing sf_cold sample |
 | `readback` | 25 | 299 to 488, median 377 | trtol=3 (checked on four reads against reltol=1e-4: within 0.25 mV, 0.02 mV between cells; trtol=7 moved them by 1.1 mV) |
 | `macro` | 5 | 770 to 923 | trtol=1, forced by the d_cosim sequencer |
 | `wake` | 5 | 572 to 599 | 25 ps maximum step |
 | `settle` | 9 | 44 to 56 | trtol=1, a second run of each sample with the dummy phase held |
-| `loop` | 5 | 37 to 55 | AC; peaks at 3.4 GB, over the 2 GB aim, because its four configurations each carry a 32-cell bus |
+| `loop` | 5 | 7 to 14 (signoff sim) | AC; one amplifier and one 32-cell bus for all four loops, 886 MB peak (37 to 55 s and 3.4 GB in the CI run, with four circuits) |
 | `pd` | 1 | 58 | |
 
 ## Crossing corners
@@ -176,12 +180,14 @@ make typ     # whole macro at 1.8 V and 27 C from power-down release: pulse and 
 make test    # the project's own tests, then signoff run on every configuration in signoff/, then the pending list
 make mc      # the mismatch rows of the line and the array at their corners and samples
 make pex     # the storage row: Magic DRC, extraction, netgen LVS and signoff's extraction
+make logic   # the sequencer bench and reset test in Icarus, on the RTL and the Yosys netlist
+make flow    # the sequencer through the stock OpenROAD flow for sky130hd, with its violations and slack
 ```
 
 ## Tools
 
 The project needs xschem, ngspice 45 with d_cosim and Icarus Verilog (ivlng), Icarus Verilog, Yosys
-with read_slang, Magic and netgen, Python 3 with numpy, pytest and matplotlib, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+with read_slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic and netgen, Python 3 with numpy, pytest and matplotlib, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
 project's sign-off command. Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
@@ -192,9 +198,9 @@ OPEN means that everything that failed is on the pending list.
 | `xschem/` | leaf cells: stage, replica, pump, bias, amplifier, cell, dummy cell |
 | `spice/` | levels above the leaves: detector, launcher, line, DLL, drivers, array, core, `skavo` |
 | `rtl/` | the sequencer and its port view for d_cosim |
-| `benches/` | one ngspice deck a bench |
+| `benches/` | one ngspice deck a bench; `benches/logic/` the sequencer's Icarus benches |
 | `tools/` | the project's measurements: sine-fit SNDR, read-back gains and offsets, logic leakage |
-| `flow/` | Yosys synthesis of the sequencer for its leakage |
+| `flow/` | Yosys synthesis of the sequencer for its leakage; its route through the stock OpenROAD flow (config, SDC, report) |
 | `layout/` | the Magic script of the storage row, its DRC and extraction scripts, the PNG renderer |
 | `signoff/` | `skavo.toml`, `skavo_store.toml` (the drawn row), the copy of the locked limits, the pending list |
 | `doc/` | design review, design failures, datasheet |
