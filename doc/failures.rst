@@ -594,7 +594,26 @@ ntop, and the mean offset of the two samples fell from 6.7 to 1.7 mV.
 The gain error stays near 1.9% against 0.69% on the schematic with its estimated loads, and only 0.3
 points of that follow the bus load. The rest is most likely write settling: the top plates carry 43
 and 46 fF of wiring (13 fF of it to their own bottom plate), and tgn and bp 45 and 44 fF, against the 2
-to 4 fF that the cell's schematic estimates, because those nets run through three tiers. We have not separated that part by a run yet.
+to 4 fF that the cell's schematic estimates, because those nets run through three tiers.
+
+At ss_cold the extracted row missed: gain error 4.84% in both samples (limit 3) and gain spread 0.97
+and 0.99% (limit 0.5), with offsets of 1.25 and 3.89 mV and offset spreads of 0.37 and 0.45 mV. The
+cells' gains scatter from 0.952 to 0.972 with no trend along the row, except cells 31 and 32 at 0.99. We
+split the cause on the schematic at ss_cold, nominal devices (scratch decks, ``--samples 0``):
+
+==========================================================================  ==========  ===========
+Loads added to the schematic                                                Gain error  Gain spread
+==========================================================================  ==========  ===========
+the extracted bus: 228 fF on xp and xn, 445 fF on op and on                 0.91%       0.11%
+the same, and 44, 45, 38, 30 and 33 fF on bp, tgn, tgp, ptop and ntop       2.97%       0.56%
+==========================================================================  ==========  ===========
+
+So the bus is not what misses at ss_cold. The wiring that the tiers put on the write driver's nets
+and on the top plates slows the write: the gates open later in the 2.9 ns pulse and the top plates
+carry more to settle through them. The driver chain and the gates were sized for 2 to 4 fF of wire.
+What is left is to shorten those nets (the driver tier next to the write tier, one link for tgp and bp
+instead of tracks through three tiers) or to size the drivers for the drawn loads, which costs power,
+and then to rerun ss_cold.
 
 Intervals bench: the second pass at sf_cold started half switched
 -----------------------------------------------------------------

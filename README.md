@@ -55,10 +55,10 @@ reason; that list is printed at the end of every CI run.
 | Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 207 tt, 262 ss_cold, 186 ff_hot, 290 sf_cold, 177 fs_hot ps; static error 1.6, 13, 34, 12, 13 ps (both open at the hot corners) | `pfd_skew`, signoff sim |
 | Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 1.4 tt, 0.7 ss_cold, 3.2 ff_hot, 3.2 sf_cold, 2.2 fs_hot % worst over the range | `pump`, signoff sim |
 | Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns, before the switched rails; 3.5 to 10.5 ns over the crossing corners below | `overlap`, signoff sim |
-| Storage row DRC, LVS, extraction, layout fault | 0 errors, match, LVS catches the fault | pass (KLayout and Magic DRC, netgen LVS, extraction, `read_switch_off_bus`), area 86,077 um2 at a 28.0 um cell pitch | `signoff run signoff/skavo_store.toml`, SIGNOFF PASS |
-| Read bus input capacitance, xp and xn (own row) | 250 fF | BUS_IN; outputs op and on 448.7 and 440.5 fF at tt | `bus` of skavo_store.toml, same run |
-| xp against xn (own row) | 1% | BUS_MATCH | `bus`, same run |
-| Output-to-input coupling of the bus (own row) | 0.3% of 100 fF | BUS_FB | `bus`, same run |
+| Storage row DRC, LVS, extraction, layout fault | 0 errors, match, LVS catches the fault | pass (KLayout and Magic DRC, netgen LVS, extraction, `read_switch_off_bus`), area 84,851 um2 at a 28.0 um cell pitch | `signoff run signoff/skavo_store.toml`, SIGNOFF PASS |
+| Read bus input capacitance, xp and xn (own row) | 250 fF | 226.5 and 227.9 fF at tt, 229.1 and 230.5 at ss_cold, 223.5 and 224.9 at ff_hot; outputs op and on 448.7 and 440.5 fF at tt | `bus` of skavo_store.toml, same run |
+| xp against xn (own row) | 1% | 0.63% tt, 0.62% ss_cold, 0.64% ff_hot | `bus`, same run |
+| Output-to-input coupling of the bus (own row) | 0.3% of 100 fF | 0.115% at each of the three corners | `bus`, same run |
 | Read-back gain error on the extracted row | 3% | 1.81 and 1.91% at tt; 4.84 and 4.84% at ss_cold (missed) | `readback`, signoff sim, two samples at each corner |
 | Read-back offset on the extracted row | 6 mV | 0.80 and 4.70 mV at tt; 1.25 and 3.89 mV at ss_cold | `readback`, same runs |
 | Read-back gain and offset spread on the extracted row | 0.5%, 2 mV | 0.155 and 0.157%, 0.37 and 0.47 mV at tt; 0.97 and 0.99% (missed), 0.37 and 0.45 mV at ss_cold | `readback`, same runs |
