@@ -49,7 +49,7 @@ Xlauncher clk_ref run pd vctrl vctrlp launch vsw vdd 0 skavo_launcher
 Xline launch tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 vctrl vctrlp vsw vdd 0 skavo_line
 
 * detector in reset, kept for its input load on taps 0 and 32
-Xpfd tap0 tap32 hold vctrl pd up upb dn dnb vsw vdd 0 skavo_pfd
+Xpfd tap0 tap32 hold vctrl vctrlp pd up upb dn dnb vsw vdd 0 skavo_pfd
 
 * The launcher's fire flip-flop is cleared through its own replica stages. The operating point can
 * settle halfway round that loop (fire and endb near vdd/2), and holding fire low alone leaves the

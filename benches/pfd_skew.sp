@@ -48,7 +48,7 @@ Xbfb fbsrc 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 Xbhold holdsrc 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 
 * the pump drives its own loop capacitor, so the charge of a comparison is read as a step of loop
-Xpfd ref fb hold vctrl pd up upb dn dnb vdd vdd 0 skavo_pfd
+Xpfd ref fb hold vctrl vctrlp pd up upb dn dnb vdd vdd 0 skavo_pfd
 Xpump up dn upb dnb pd vbn vbp loop vdd 0 skavo_pump
 .ic v(loop)={vlock}
 
