@@ -32,12 +32,12 @@ C {lab_pin.sym} 780 100 0 0 {name=l10 lab=pd}
 C {lab_pin.sym} 820 130 0 0 {name=l11 lab=upsrc}
 C {lab_pin.sym} 820 100 0 0 {name=l12 lab=vdd}
 T {enable, off in power-down; wide, as a few mV here would degenerate the L=2 source} 740 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=M4 L=2 W=10.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=M4 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 0 {name=l13 lab=upsrc}
 C {lab_pin.sym} 1080 100 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 1120 130 0 0 {name=l15 lab=upmid}
 C {lab_pin.sym} 1120 100 0 0 {name=l16 lab=vdd}
-T {10 uA from vbp, L=2 as the bias diode; 5% wider than the diode to even out the down side, which runs 2 to 8% stronger over the corners} 1040 160 0 0 0.2 0.2 {}
+T {10 uA from vbp, L=2 as the bias diode; the diode's own width, because 5% more left the up side's switching charge 41 ps of static error at ff_hot} 1040 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 0 {name=l17 lab=upmid}
 C {lab_pin.sym} 1380 100 0 0 {name=l18 lab=upb}
