@@ -30,9 +30,10 @@ doc/datasheet.rst.
      - A detector whose outputs never overlap has a dead zone of 80 to 110 ps at ss_cold, above the
        50 ps wake-up limit.
      - Serious
-     - Reset flip-flops whose outputs are ended together by a timer starved by vctrl, aimed at both
-       pump windows open for 200 to 300 ps at lock; the overlap is 177 to 290 ps over the corners,
-       short at ff_hot and fs_hot, which stays open. Pump currents matched within 10% (3.2% worst).
+     - Reset flip-flops whose outputs are ended together by a timer with an N-starved and a
+       P-starved half like a line stage, so both pump windows are open for 200 to 300 ps at lock
+       (230 to 269 ps over the corners) and the static error is under 30 ps (26 ps worst, ff_hot).
+       Pump currents matched within 10% (7.7% worst, sf_cold).
      - ``pfd_skew`` at the locked vctrl of each corner (net charge against skew from -100 to +100 ps,
        overlap, static phase error); ``pump`` (up against down current over vctrl 1.00 to 1.10 V);
        ``wake`` at every corner.

@@ -489,3 +489,58 @@ gmin stepping, source stepping and then the transient operating point all fail, 
 low at the start, and with the parked vctrl and the detector's reset given as initial conditions
 the transient operating point ran for 14 CPU minutes without ending. The cause is not found, and
 make typ has no figure.
+
+Detector: overlap spread wider than its window
+----------------------------------------------
+With the N-starved timer, ``pfd_skew`` gave an overlap of 207 tt, 262 ss_cold, 186 ff_hot, 290 sf_cold
+and 177 fs_hot ps. That spread (1.64 to 1) is wider than the 200 to 300 ps window, so no trim of the
+timer could centre it. We timed each node of the detector at zero skew and found two causes.
+
+The timer had only the N half of a line stage. The line locks the sum of one N-starved and one
+P-starved transition, and the two halves trade places with the skew of the process: at fs_hot the
+N half of a stage takes about 720 ps of the 1 ns and at sf_cold about 490 ps. A timer starved on one
+side alone therefore ran short at fs_hot and long at sf_cold. The second cause was the kit gates
+on the closing edge (the squaring inverters and the output NAND's pull-up), which no gate on the
+opening edge matched. They made the overlap some 70 ps longer at ss_cold than at ff_hot.
+
+The timer now ends with a P-starved inverter (the stage's switches and 8/1 um P starving device,
+on vsw with vctrlp), after a NAND starved by two copies of the stage's 1/1 um N device. Each ramp is
+sensed by a switch threshold, as in the line. The detector gained a ``vctrlp`` port, which the DLL
+and the ``intervals`` and ``pfd_skew`` benches now connect. Each flip-flop output passes an inv_1
+and an inv_4 before its output gate, as the timer's end passes its starved inverter and an inv_4,
+and the output gates are nand2_2. A small gate load on the P-starved node sets the overlap.
+A load added on the NAND's output lengthened the overlap by nearly the same amount at every corner
+(5 fF gave 246 to 269 ps more, in single runs of the bench's circuit at zero skew), which showed
+that the starved ramps themselves track the line and that the spread came from the parts around
+them.
+
+The overlap then met its window, but the static error at ff_hot grew from 34 to 41 ps. The net
+charge at zero skew rises with the strength of the pfets (positive at ff_hot and sf_cold, negative
+at ss_cold), and the pump's up source was 5% wider than its bias diode. Back at the diode's width
+the up source runs 1.8 to 7.7% weaker than the down source in DC (``pump``), but the charge of a
+comparison balances better. The static error at ss_cold rose from 4 to 23 ps. We have not found
+which switching charge gives the rest of the ff_hot error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Overlap, ps (tt, ss_cold, ff_hot, sf_cold, fs_hot)
+     - Static error, ps
+   * - none (N-starved timer, up source 10.5 um)
+     - 207, 262, 186, 290, 177
+     - 1.6, 13, 34, 12, 13
+   * - P-starved half, matched opening gates, two N starving copies
+     - 230, 255, 247, 269, 234
+     - 11, 4, 41, 15, 9
+   * - the same, up source 10 um
+     - 230, 255, 247, 269, 234
+     - 5.0, 23, 26, 2.1, 8.5
+
+All figures are from ``pfd_skew`` with ``signoff sim``. The first row is the design before this
+change.
+
+With the last row, ``wake`` read 13 ps at tt (6 ps before) and 52 ps at ff_hot (51 ps before), and
+``pd`` read 0.9996 uA at ff_hot. At ff_hot the loop settles with a steady error of -52 ps while
+``pfd_skew`` gives -26 ps, so half of the wake-up figure there comes from outside the detector and
+pump as the bench sees them.

@@ -48,14 +48,16 @@ reason; that list is printed at the end of every CI run.
 | Power-down current at ff_hot | 2 uA | 0.999 uA: 0.317 analog, 0.682 logic leakage from the ff_100C_1v95 Liberty | `pd`, CI run |
 | Wake-up from an empty loop capacitor, pd low, rst_n released | 50 ps | 38 ps tt; other corners not run | `wake_empty`, signoff sim |
 | Line rail at the first launch | | 1.798 V tt, 1.618 V at the 1.62 V corners, 54 ns after release | `wake`, signoff sim |
-| Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 207 tt, 262 ss_cold, 186 ff_hot, 290 sf_cold, 177 fs_hot ps; static error 1.6, 13, 34, 12, 13 ps (both open at the hot corners) | `pfd_skew`, signoff sim |
-| Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 1.4 tt, 0.7 ss_cold, 3.2 ff_hot, 3.2 sf_cold, 2.2 fs_hot % worst over the range | `pump`, signoff sim |
+| Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 230 tt, 255 ss_cold, 247 ff_hot, 269 sf_cold, 234 fs_hot ps; static error 5.0, 23, 26, 2.1, 8.5 ps | `pfd_skew`, signoff sim |
+| Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 3.4 tt, 5.3 ss_cold, 1.8 ff_hot, 7.7 sf_cold, 2.7 fs_hot % worst over the range, the up side the weaker at every corner | `pump`, signoff sim |
 | Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns, before the switched rails; 3.5 to 10.5 ns over the crossing corners below | `overlap`, signoff sim |
 
 Figures marked CI run come from the whole `.ci/run` on a clean clone of commit d194f0c, which took 71
 minutes of wall time on 8 cores while other runs shared the machine. The `signoff sim` figures come
-from single runs of the same circuits while designing (the detector and pump figures from before the
-switched rails were merged).
+from single runs of the same circuits while designing. The detector and pump figures are from the
+timer with both starved halves (doc/failures.rst). With that detector, `wake` (signoff sim) read
+13 ps at tt and 52 ps at ff_hot, where the loop settles with a steady error of -52 ps, and `pd` read
+0.9996 uA at ff_hot (0.318 analog).
 
 The macro bench starts the loop at each corner's locked vctrl with the sequencer's wake count cut to
 4 periods, triggers as soon as `ready` rises, and holds the input sine once its window is written, so
@@ -87,8 +89,8 @@ of every CI run.
 |---|---|---|---|---|
 | Stage, `stage` | rise minus fall, ps | 8.3 | 7.9 | 2.0 (after the fix below) |
 | Line, `intervals` | interval spread, ps^2 / width ratio | 569 mean of 40 / 0.776 lowest | 0.57 / 0.960 nominal | 1.25 / 0.973 nominal |
-| Detector, `pfd_skew` | overlap / static error, ps | 212 / 14.9 | 186 / 34.1 | 262 / 12.9 |
-| Pump, `pump` | worst up against down current, % | 0.97 | 3.17 | 0.75 |
+| Detector, `pfd_skew` | overlap / static error, ps | 236 / 8.9 | 247 / 25.9 | 255 / 22.5 |
+| Pump, `pump` | worst up against down current, % | 4.0 | 1.8 | 5.3 |
 | DLL, `wake` | lock error, ps | 25 | 54 | 15 |
 | Amplifier, `amp_op` | smallest saturation margin (tail, first stage), V | 0.47, 0.51 | 0.77, 0.82 | 0.21, 0.18 |
 | Amplifier, `loop` | read / reset / CM1 / CM2 phase margin, deg | 81.9 / 71.8 / 101.5 / 83.0 | 93.8 / 81.4 / 105.9 / 87.3 | 75.6 / 64.1 / 104.2 / 79.6 |
@@ -98,12 +100,12 @@ of every CI run.
 | Drivers, `overlap` | select gaps on / off, ns; edges after the reference edge, ns | 1.65 / 3.70; 3.5 to 7.5 | 2.63 / 5.62; 4.1 to 10.5 | 2.10 / 4.33; 5.2 to 10.4 |
 | Power-down, `pd` | current, uA | 0.84 | 1.00 | 0.68 |
 
-Four things stand out. The stage bench's vctrl search failed at ss_rc_low because it converged exactly
-and then divided by zero; the bench is mended. The detector's overlap (186 ps) and static error
-(34 ps) at ff_rc_high miss the design review's 200 to 300 ps and 30 ps, as at ff_hot. The drivers'
+Three things stand out. The stage bench's vctrl search failed at ss_rc_low because it converged exactly
+and then divided by zero; the bench is mended. The drivers'
 last select or reset edge comes 10.5 ns (ff_rc_high) and 10.4 ns (ss_rc_low) after the reference
 edge, past the 3 to 8 ns that the SAR's hold time and the amplify phase were planned with; read
-settling (52 ns at ff_rc_high, counted from the select's edge) still ends more than 30 ns before `valid` falls. The loop's lock error at ff_rc_high is 54 ps, as at ff_hot (51 ps), where the wake-up row is open. The last three are listed in `signoff/pending`.
+settling (52 ns at ff_rc_high, counted from the select's edge) still ends more than 30 ns before `valid` falls. The loop's lock error at ff_rc_high is 54 ps, as at ff_hot (51 ps), where the wake-up row is open. The last two are listed in `signoff/pending`. The detector and pump
+rows were rerun after the detector's timer gained its P-starved half.
 
 ## Use
 
