@@ -11,6 +11,10 @@ wake: DLL lock from power-down release
 .include spice/skavo_dll.spice
 .param vdd=1.8
 
+* maximum time step, halved once with --at to check the figure against it
+.param tmax=25p
+.csparam tmax={tmax}
+
 vdd vdd 0 {vdd}
 
 * reference current
@@ -76,7 +80,7 @@ set num_threads=1
 save vdd xdll.tap0 tap32 vctrl xdll.vsw xdll.launch
 * The step limit keeps the edge times steady. At the default step the error wandered by about 40 ps
 * rms from period to period at tt; at 25 ps it was the same in every period.
-tran 1n 2.12u 0 25p
+tran 1n 2.12u 0 $&tmax
 let vh = v(vdd)[0]/2
 let release = 20n
 

@@ -75,7 +75,7 @@ CPU a run in that CI run (ngspice's elapsed time on a shared machine, every deck
 | `intervals` | 200 | 30 to 136, median 59 | one open-loop pass, trtol=7 (checked against reltol=1e-4 with bypass on: spread within 1.8 ps^2, width ratio within 0.0012); bypass is now off, which cost about 30% more analysis time on the failing sf_cold sample |
 | `readback` | 25 | 299 to 488, median 377 | trtol=3 (checked on four reads against reltol=1e-4: within 0.25 mV, 0.02 mV between cells; trtol=7 moved them by 1.1 mV) |
 | `macro` | 5 | 770 to 923 | trtol=1, forced by the d_cosim sequencer |
-| `wake` | 5 | 572 to 599 | 25 ps maximum step |
+| `wake` | 5 | 572 to 599 | 25 ps maximum step (halved once at ff_hot: 56 ps against 51 ps, within the 10 ps asked, signoff sim with `--at tmax=12.5p`) |
 | `settle` | 9 | 44 to 56 | trtol=1, a second run of each sample with the dummy phase held |
 | `loop` | 5 | 7 to 14 (signoff sim) | AC; one amplifier and one 32-cell bus for all four loops, 886 MB peak (37 to 55 s and 3.4 GB in the CI run, with four circuits) |
 | `pd` | 1 | 58 | |
