@@ -52,8 +52,8 @@ reason; that list is printed at the end of every CI run.
 | Sequencer through the stock OpenROAD flow, routed: violations | 0 | 0 (route DRC, unrouted nets, antenna nets) | `flow`, signoff sim |
 | Worst setup and hold slack, ss_n40C_1v60 and ff_n40C_1v95 Liberty, 5% derate, after routing | 0 ns | setup 5.30 ns (slow), hold 0.097 ns (fast) | `flow`, signoff sim |
 | Line rail at the first launch | | 1.798 V tt, 1.618 V at the 1.62 V corners, 54 ns after release | `wake`, signoff sim |
-| Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 207 tt, 262 ss_cold, 186 ff_hot, 290 sf_cold, 177 fs_hot ps; static error 1.6, 13, 34, 12, 13 ps (both open at the hot corners) | `pfd_skew`, signoff sim |
-| Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 1.4 tt, 0.7 ss_cold, 3.2 ff_hot, 3.2 sf_cold, 2.2 fs_hot % worst over the range | `pump`, signoff sim |
+| Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 230 tt, 255 ss_cold, 247 ff_hot, 269 sf_cold, 234 fs_hot ps; static error 5.0, 23, 26, 2.1, 8.5 ps | `pfd_skew`, signoff sim |
+| Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 3.4 tt, 5.3 ss_cold, 1.8 ff_hot, 7.7 sf_cold, 2.7 fs_hot % worst over the range, the up side the weaker at every corner | `pump`, signoff sim |
 | Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns, before the switched rails; 3.5 to 10.5 ns over the crossing corners below | `overlap`, signoff sim |
 | Storage row DRC, LVS, extraction, layout fault | 0 errors, match, LVS catches the fault | pass (KLayout and Magic DRC, netgen LVS, extraction, `read_switch_off_bus`), area 84,851 um2 at a 28.0 um cell pitch | `signoff run signoff/skavo_store.toml`, SIGNOFF PASS |
 | Read bus input capacitance, xp and xn (own row) | 250 fF | 226.5 and 227.9 fF at tt, 229.1 and 230.5 at ss_cold, 223.5 and 224.9 at ff_hot; outputs op and on 448.7 and 440.5 fF at tt | `bus` of skavo_store.toml, same run |
@@ -65,8 +65,10 @@ reason; that list is printed at the end of every CI run.
 
 Figures marked CI run come from the whole `.ci/run` on a clean clone of commit d194f0c, which took 71
 minutes of wall time on 8 cores while other runs shared the machine. The `signoff sim` figures come
-from single runs of the same circuits while designing (the detector and pump figures from before the
-switched rails were merged).
+from single runs of the same circuits while designing. The detector and pump figures are from the
+timer with both starved halves (doc/failures.rst). With that detector, `wake` (signoff sim) read
+13 ps at tt and 52 ps at ff_hot, where the loop settles with a steady error of -52 ps, and `pd` read
+0.9996 uA at ff_hot (0.318 analog).
 
 The macro bench starts the loop at each corner's locked vctrl with the sequencer's wake count cut to
 4 periods, triggers as soon as `ready` rises, and holds the input sine once its window is written, so
@@ -80,7 +82,7 @@ CPU a run in that CI run (ngspice's elapsed time on a shared machine, every deck
 | `intervals` | 200 | 30 to 136, median 59 | one open-loop pass, trtol=7 (checked against reltol=1e-4 with bypass on: spread within 1.8 ps^2, width ratio within 0.0012); bypass is now off, which cost about 30% more analysis time on the failing sf_cold sample |
 | `readback` | 25 | 299 to 488, median 377 | trtol=3 (checked on four reads against reltol=1e-4: within 0.25 mV, 0.02 mV between cells; trtol=7 moved them by 1.1 mV) |
 | `macro` | 5 | 770 to 923 | trtol=1, forced by the d_cosim sequencer |
-| `wake` | 5 | 572 to 599 | 25 ps maximum step |
+| `wake` | 5 | 572 to 599 | 25 ps maximum step (halved once at ff_hot: 56 ps against 51 ps, within the 10 ps asked, signoff sim with `--at tmax=12.5p`) |
 | `settle` | 9 | 44 to 56 | trtol=1, a second run of each sample with the dummy phase held |
 | `loop` | 5 | 7 to 14 (signoff sim) | AC; one amplifier and one 32-cell bus for all four loops, 886 MB peak (37 to 55 s and 3.4 GB in the CI run, with four circuits) |
 | `pd` | 1 | 58 | |
@@ -98,8 +100,8 @@ of every CI run.
 |---|---|---|---|---|
 | Stage, `stage` | rise minus fall, ps | 8.3 | 7.9 | 2.0 (after the fix below) |
 | Line, `intervals` | interval spread, ps^2 / width ratio | 569 mean of 40 / 0.776 lowest | 0.57 / 0.960 nominal | 1.25 / 0.973 nominal |
-| Detector, `pfd_skew` | overlap / static error, ps | 212 / 14.9 | 186 / 34.1 | 262 / 12.9 |
-| Pump, `pump` | worst up against down current, % | 0.97 | 3.17 | 0.75 |
+| Detector, `pfd_skew` | overlap / static error, ps | 236 / 8.9 | 247 / 25.9 | 255 / 22.5 |
+| Pump, `pump` | worst up against down current, % | 4.0 | 1.8 | 5.3 |
 | DLL, `wake` | lock error, ps | 25 | 54 | 15 |
 | Amplifier, `amp_op` | smallest saturation margin (tail, first stage), V | 0.47, 0.51 | 0.77, 0.82 | 0.21, 0.18 |
 | Amplifier, `loop` | read / reset / CM1 / CM2 phase margin, deg | 81.9 / 71.8 / 101.5 / 83.0 | 93.8 / 81.4 / 105.9 / 87.3 | 75.6 / 64.1 / 104.2 / 79.6 |
@@ -109,12 +111,12 @@ of every CI run.
 | Drivers, `overlap` | select gaps on / off, ns; edges after the reference edge, ns | 1.65 / 3.70; 3.5 to 7.5 | 2.63 / 5.62; 4.1 to 10.5 | 2.10 / 4.33; 5.2 to 10.4 |
 | Power-down, `pd` | current, uA | 0.84 | 1.00 | 0.68 |
 
-Four things stand out. The stage bench's vctrl search failed at ss_rc_low because it converged exactly
-and then divided by zero; the bench is mended. The detector's overlap (186 ps) and static error
-(34 ps) at ff_rc_high miss the design review's 200 to 300 ps and 30 ps, as at ff_hot. The drivers'
+Three things stand out. The stage bench's vctrl search failed at ss_rc_low because it converged exactly
+and then divided by zero; the bench is mended. The drivers'
 last select or reset edge comes 10.5 ns (ff_rc_high) and 10.4 ns (ss_rc_low) after the reference
 edge, past the 3 to 8 ns that the SAR's hold time and the amplify phase were planned with; read
-settling (52 ns at ff_rc_high, counted from the select's edge) still ends more than 30 ns before `valid` falls. The loop's lock error at ff_rc_high is 54 ps, as at ff_hot (51 ps), where the wake-up row is open. The last three are listed in `signoff/pending`.
+settling (52 ns at ff_rc_high, counted from the select's edge) still ends more than 30 ns before `valid` falls. The loop's lock error at ff_rc_high is 54 ps, as at ff_hot (51 ps), where the wake-up row is open. The last two are listed in `signoff/pending`. The detector and pump
+rows were rerun after the detector's timer gained its P-starved half.
 
 ## Storage row layout
 
