@@ -4,6 +4,7 @@
 .include build/xschem/skavo_amp.spice
 .include build/xschem/skavo_cell.spice
 .include build/xschem/skavo_dummy.spice
+.include build/xschem/skavo_replica.spice
 .include spice/skavo_rail.spice
 .include spice/skavo_drivers.spice
 .include spice/skavo_array.spice
@@ -26,6 +27,14 @@ iiref vdd iref 10u
 rref vdd iref 1meg
 vpark parksrc 0 0
 xbpark parksrc 0 0 vbench vbench park sky130_fd_sc_hd__buf_2
+
+* control voltages as the loop holds them, for the drivers' delays: vctrl at each corner's lock, told
+* apart by the n+ junction capacitance as in the macro bench
+.param cj={sw_nsd_pw_cj}
+.param vlock={cj > 1.6e-3 ? 1.0605 : (cj > 1.45e-3 ? 1.092 : (cj > 1.2e-3 ? 1.0266 : (cj > 1.08e-3 ? 1.0225 : 1.007)))}
+vvctrl vctrl 0 {vlock}
+xreplica vctrl 0 vctrlp vbench vbench 0 skavo_replica
+clinep vctrlp 0 5p
 
 * write pulses at the last stage's width, 1 ns apart as at lock; every tap starts high, so the
 * operating point writes the opposite level first, and all 32 close together, which costs one edge
@@ -166,7 +175,7 @@ xbsel32 selsrc32 0 0 vbench vbench sel32 sky130_fd_sc_hd__buf_2
 xbias iref park vbn vbp vdd 0 skavo_bias
 xarray tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
 + inp inn vcm amp_reset sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
-+ xp xn outp outn park vdd 0 short skavo_array
++ xp xn outp outn park vctrl vctrlp vdd 0 short skavo_array
 xamp xp xn outp outn vcm vbn vbp park vdd 0 short skavo_amp
 cloadp outp 0 1.5p
 cloadn outn 0 1.5p

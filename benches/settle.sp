@@ -77,16 +77,17 @@ sxn xn vcm tie 0 swbus
 vtie tie 0 pwl(0 {vdd} 4n {vdd} 4.2n 0)
 .model swbus sw vt=0.9 vh=0.1 ron=1k roff=1e12
 
-* Reset periods start at 0, 128 and 256 ns: short for 4 ns, then the dummy for 23 ns (the drivers'
-* dummy phase at ss_cold) until 1 ns before the select; each cell is read for the 95 ns that follow.
+* Reset periods start at 0, 128 and 256 ns. The later two take the drivers' shortest timing: a 1.45 ns
+* short, 0.2 ns to the dummy, and the dummy until 1 ns before the select (28 ns); each cell is read for
+* the 95 ns that follow.
 * The second reset's dummy phase is held for another 60 ns in a second run, which gives the bus
 * voltage that the offset settles to.
 .param hold=0
 vwr wr 0 pwl(0 0 0.5n 0 0.7n {vdd} 3.5n {vdd} 3.7n 0)
-vshort short 0 pwl(0 0 0.1n {vdd} 4n {vdd} 4.2n 0 129n 0 129.2n {vdd} 132n {vdd} 132.2n 0 257n 0 257.2n {vdd} 260n {vdd} 260.2n 0)
-vshortb shortb 0 pwl(0 {vdd} 0.1n 0 4n 0 4.2n {vdd} 129n {vdd} 129.2n 0 132n 0 132.2n {vdd} 257n {vdd} 257.2n 0 260n 0 260.2n {vdd})
-vrst rst 0 pwl(0 0 8n 0 8.2n {vdd} 31n {vdd} 31.2n 0 136n 0 136.2n {vdd} {159n+hold} {vdd} {159.2n+hold} 0 264n 0 264.2n {vdd} 287n {vdd} 287.2n 0)
-vrstb rstb 0 pwl(0 {vdd} 8n {vdd} 8.2n 0 31n 0 31.2n {vdd} 136n {vdd} 136.2n 0 {159n+hold} 0 {159.2n+hold} {vdd} 264n {vdd} 264.2n 0 287n 0 287.2n {vdd})
+vshort short 0 pwl(0 0 0.1n {vdd} 4n {vdd} 4.2n 0 129n 0 129.2n {vdd} 130.45n {vdd} 130.65n 0 257n 0 257.2n {vdd} 258.45n {vdd} 258.65n 0)
+vshortb shortb 0 pwl(0 {vdd} 0.1n 0 4n 0 4.2n {vdd} 129n {vdd} 129.2n 0 130.45n 0 130.65n {vdd} 257n {vdd} 257.2n 0 258.45n 0 258.65n {vdd})
+vrst rst 0 pwl(0 0 8n 0 8.2n {vdd} 31n {vdd} 31.2n 0 130.85n 0 131.05n {vdd} {159n+hold} {vdd} {159.2n+hold} 0 258.85n 0 259.05n {vdd} 287n {vdd} 287.2n 0)
+vrstb rstb 0 pwl(0 {vdd} 8n {vdd} 8.2n 0 31n 0 31.2n {vdd} 130.85n {vdd} 131.05n 0 {159n+hold} 0 {159.2n+hold} {vdd} 258.85n {vdd} 259.05n 0 287n 0 287.2n {vdd})
 vsela sela 0 pwl(0 0 32n 0 32.2n {vdd} 127n {vdd} 127.2n 0)
 vselba selba 0 pwl(0 {vdd} 32n {vdd} 32.2n 0 127n 0 127.2n {vdd})
 vselb selb 0 pwl(0 0 {160n+hold} 0 {160.2n+hold} {vdd} 255n {vdd} 255.2n 0)
@@ -119,7 +120,7 @@ echo "settle_ns = $&settle"
 echo "final_v = $&vfinal"
 
 * Cells b and c hold the same value, but b follows -0.5 V and c follows +0.5 V. Half their
-* difference is what a 27 ns reset leaves of the previous read.
+* difference is what the reset leaves of the previous read.
 let vfirst = 1
 let vthird = 1
 let vreset = 1

@@ -2,7 +2,7 @@
 
 .subckt skavo_array tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
 + inp inn vcm amp_reset sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
-+ xp xn op on park vdd vss short
++ xp xn op on park vctrl vctrlp vdd vss short
 
 * switched rail for the write drivers
 Xrail park vsw vdd vss skavo_rail_array
@@ -44,8 +44,8 @@ xcell32 tap32 inp inn vcm read32 read32b xp xn op on park vsw vdd vss skavo_cell
 * reset dummy, at the amplifier end of the bus
 xdummy rst rstb short shortb vcm xp xn op on vdd vss skavo_dummy
 
-* drivers
-xdrivers vdd vss amp_reset sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 rst rstb short shortb
+* drivers, their delays on the write drivers' rail and the line's held control voltages
+xdrivers vdd vss vsw vctrl vctrlp amp_reset sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 rst rstb short shortb
 + read1 read1b read2 read2b read3 read3b read4 read4b read5 read5b read6 read6b read7 read7b read8 read8b
 + read9 read9b read10 read10b read11 read11b read12 read12b read13 read13b read14 read14b read15 read15b read16 read16b
 + read17 read17b read18 read18b read19 read19b read20 read20b read21 read21b read22 read22b read23 read23b read24 read24b

@@ -1,39 +1,40 @@
 * non-overlapping reset and select drivers
 * Supplies come first: past about 100 ports ngspice renames a node that shares its name with
 * a parameter (vdd), which leaves the gates unpowered.
-.subckt skavo_drivers vdd vss amp_reset sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 rst rstb short shortb
+.subckt skavo_drivers vdd vss vsw vctrl vctrlp amp_reset sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 rst rstb short shortb
 + read1 read1b read2 read2b read3 read3b read4 read4b read5 read5b read6 read6b read7 read7b read8 read8b
 + read9 read9b read10 read10b read11 read11b read12 read12b read13 read13b read14 read14b read15 read15b read16 read16b
 + read17 read17b read18 read18b read19 read19b read20 read20b read21 read21b read22 read22b read23 read23b read24 read24b
 + read25 read25b read26 read26b read27 read27b read28 read28b read29 read29b read30 read30b read31 read31b read32 read32b
 
-* reset delay
-* One RC ramp stands in for a chain of delay gates: each edge costs a single slow node, and the
-* select still falls 3 to 8 ns after the reference edge, after the SAR has sampled.
-xinv amp_reset vss vss vdd vdd reset_b sky130_fd_sc_hd__inv_1
-xrdelay reset_b reset_ramp vss sky130_fd_pr__res_high_po W=0.35 L=14 mult=1
-xcdelay reset_ramp vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xearly reset_ramp vss vss vdd vdd early sky130_fd_sc_hd__inv_1
+* delays
+* Every delay is a ramp from an inverter with the line's starved devices on the held vctrl and
+* vctrlp, so its current is the one that gives the line its locked 1 ns stage at every corner, and
+* its load is gate capacitance like a tap's. A single ramp is N- or P-starved and moves up to about
+* 15% against the line over the corners, a pair moves less than 10%. The ramps and their inverters
+* run from the array's switched rail, so in power-down they leak nothing and their outputs fall
+* with the rail.
+xearly1 amp_reset early_mid vctrl vctrlp vsw vdd vss drivers_ramp capw=3.2 capl=1
+xearly2 early_mid early_ramp vctrl vctrlp vsw vdd vss drivers_ramp capw=3.2 capl=1
+xearlyb early_ramp early_b vsw vdd vss drivers_inv
+xearly early_b early vsw vdd vss drivers_inv
+* P-starved as the reset starts, so the short follows the select's fall by about 1.5 ns; the
+* N-starved fall at the reset's end gives the select a wider gap after the dummy
+xlate1 early_b late_ramp vctrl vctrlp vsw vdd vss drivers_ramp capw=4.5 capl=1
+xlateb late_ramp late_b vsw vdd vss drivers_inv
+xlate late_b late vsw vdd vss drivers_inv
+* short width
+xshort1 late short_ramp vctrl vctrlp vsw vdd vss drivers_ramp capw=3 capl=1
+xshortend short_ramp short_end vsw vdd vss drivers_inv
 
 * non-overlap
-* The select enable waits for both early and late to fall, the reset for both to rise, so each
-* side is off for one late delay (about 1.8 ns, over 1 ns at ff_hot) before the other turns on.
-xrlate early late_ramp vss sky130_fd_pr__res_high_po W=0.35 L=26 mult=1
-xclate late_ramp vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1
-xlateb late_ramp vss vss vdd vdd late_b sky130_fd_sc_hd__inv_1
-xlate late_b vss vss vdd vdd late sky130_fd_sc_hd__inv_1
+* The select enable waits for early and late to fall, the short for late to rise, and the dummy for
+* the short's own gate to have fallen.
 xnor_sel early late vss vss vdd vdd sel_enable sky130_fd_sc_hd__nor2_1
-
-* output short and bus tie, then the dummy cell after a short gap
-xrshort late short_ramp vss sky130_fd_pr__res_high_po W=0.35 L=26 mult=1
-xcshort short_ramp vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1
-xshortend short_ramp vss vss vdd vdd short_end_b sky130_fd_sc_hd__inv_1
-xshort late short_end_b vss vss vdd vdd short_in sky130_fd_sc_hd__and2_1
+xshort short_end late vss vss vdd vdd short_in sky130_fd_sc_hd__and2b_1
 xshortb short_in vss vss vdd vdd shortb sky130_fd_sc_hd__inv_4
 xshortd shortb vss vss vdd vdd short sky130_fd_sc_hd__inv_4
-xrgap short_end_b gap_ramp vss sky130_fd_pr__res_high_po W=0.35 L=20 mult=1
-xcgap gap_ramp vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-xgap gap_ramp vss vss vdd vdd dummy_on sky130_fd_sc_hd__inv_1
+xdummy short short_end vss vss vdd vdd dummy_on sky130_fd_sc_hd__and2b_1
 xrst early dummy_on vss vss vdd vdd rst_in sky130_fd_sc_hd__and2_1
 xrstb rst_in vss vss vdd vdd rstb sky130_fd_sc_hd__inv_4
 xrstd rstb vss vss vdd vdd rst sky130_fd_sc_hd__inv_4
@@ -107,4 +108,20 @@ xgate31 sel31 sel_enable_buf vss vss vdd vdd read31b sky130_fd_sc_hd__nand2_1
 xout31 read31b vss vss vdd vdd read31 sky130_fd_sc_hd__inv_1
 xgate32 sel32 sel_enable_buf vss vss vdd vdd read32b sky130_fd_sc_hd__nand2_1
 xout32 read32b vss vss vdd vdd read32 sky130_fd_sc_hd__inv_1
+.ends
+
+* ramp: the line stage's inverter with its starved devices, and gate capacitance as load
+.subckt drivers_ramp in out vctrl vctrlp vsw vdd vss capw=1 capl=1
+XMsp sp vctrlp vsw vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp out in sp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn out in sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsn sn vctrl vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcn vss out vss vss sky130_fd_pr__nfet_01v8 L={capl} W={capw} nf=1 ad={0.29*capw} as={0.29*capw} pd={2*capw+0.58} ps={2*capw+0.58}
+XMcp vsw out vsw vdd sky130_fd_pr__pfet_01v8 L={capl} W={capw} nf=1 ad={0.29*capw} as={0.29*capw} pd={2*capw+0.58} ps={2*capw+0.58}
+.ends
+
+* inverter of a tap load's size
+.subckt drivers_inv in out vsw vdd vss
+XMn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp out in vsw vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -63,12 +63,12 @@ C {lab_pin.sym} 3680 400 0 0 {name=l30 lab=pdb}
 C {lab_pin.sym} 3720 370 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 3720 400 0 0 {name=l32 lab=vdd}
 T {clamp cmfb2 source gate in pd} 3740 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MEQ L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MEQ L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l33 lab=o1a}
 C {lab_pin.sym} 180 800 0 0 {name=l34 lab=eq}
 C {lab_pin.sym} 220 830 0 0 {name=l35 lab=o1b}
 C {lab_pin.sym} 220 800 0 0 {name=l36 lab=vss}
-T {clears the Miller memory during the output short} 240 840 0 0 0.2 0.2 {}
+T {clears the Miller memory during the output short; 8 um so that the drivers' 1.6 ns short does it at ss_cold} 240 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=MBN L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 770 0 0 {name=l37 lab=vbl}
 C {lab_pin.sym} 680 800 0 0 {name=l38 lab=vbn}
@@ -285,7 +285,7 @@ C {lab_pin.sym} 700 2770 0 0 {name=l174 lab=za}
 C {lab_pin.sym} 700 2830 0 0 {name=l175 lab=on}
 C {lab_pin.sym} 680 2800 0 0 {name=l176 lab=vss}
 T {as RZ1} 740 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2800 0 0 {name=MEQZ L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2800 0 0 {name=MEQZ L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2770 0 0 {name=l177 lab=za}
 C {lab_pin.sym} 1180 2800 0 0 {name=l178 lab=eq}
 C {lab_pin.sym} 1220 2830 0 0 {name=l179 lab=zb}
