@@ -86,13 +86,13 @@ xfra clka dr 0 0 vdd vdd resa sky130_fd_sc_hd__dfxtp_1
 xfsa clkb_n dsel 0 0 vdd vdd sela sky130_fd_sc_hd__dfxtp_1
 xfrb clkb dr 0 0 vdd vdd resb sky130_fd_sc_hd__dfxtp_1
 xfsb clkb_n dsel 0 0 vdd vdd selb sky130_fd_sc_hd__dfxtp_1
-xda vdd 0 vdd vctrl vctrlp resa sela 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rst rstb short shortb
+xda vdd 0 vdd 0 vctrl vctrlp resa sela 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rst rstb short shortb
 + dar1 dar1b dar2 dar2b dar3 dar3b dar4 dar4b dar5 dar5b dar6 dar6b dar7 dar7b dar8 dar8b
 + dar9 dar9b dar10 dar10b dar11 dar11b dar12 dar12b dar13 dar13b dar14 dar14b dar15 dar15b dar16 dar16b
 + dar17 dar17b dar18 dar18b dar19 dar19b dar20 dar20b dar21 dar21b dar22 dar22b dar23 dar23b dar24 dar24b
 + dar25 dar25b dar26 dar26b dar27 dar27b dar28 dar28b dar29 dar29b dar30 dar30b dar31 dar31b dar32 dar32b
 + skavo_drivers
-xdb vdd 0 vdd vctrl vctrlp resb selb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dbrst dbrstb dbshort dbshortb
+xdb vdd 0 vdd 0 vctrl vctrlp resb selb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dbrst dbrstb dbshort dbshortb
 + read1 read1b dbr2 dbr2b dbr3 dbr3b dbr4 dbr4b dbr5 dbr5b dbr6 dbr6b dbr7 dbr7b dbr8 dbr8b
 + dbr9 dbr9b dbr10 dbr10b dbr11 dbr11b dbr12 dbr12b dbr13 dbr13b dbr14 dbr14b dbr15 dbr15b dbr16 dbr16b
 + dbr17 dbr17b dbr18 dbr18b dbr19 dbr19b dbr20 dbr20b dbr21 dbr21b dbr22 dbr22b dbr23 dbr23b dbr24 dbr24b

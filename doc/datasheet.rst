@@ -51,7 +51,7 @@ Ports
    * - ``valid``
      - digital out
      - high in the third amplify period of each cell; the SAR samples on its falling edge, and the
-       output holds for 3 to 8 ns after it (the select falls that much later)
+       output holds for at least 3 ns after it (the select falls 3.5 to 3.9 ns later)
    * - ``cell[4:0]``
      - digital out
      - index of the cell being read; changes on the falling edge of ``clk_ref`` in the middle of each
@@ -65,8 +65,9 @@ pulse launched at E+2 is the window. E+3 is the stop edge: the detector is held 
 period runs until E+4. Each cell then has one reset period and three amplify periods, so the select
 of cell k is on from shortly after E+4k to shortly after E+4k+3, ``valid`` is high from E+4k+2 and
 falls at E+4k+3, 96 ns after the select period began, and cell 32 is read about 4.09 us after it
-sampled. The select and reset drivers take their timing from ``amp_reset`` through an RC ramp, so
-every select and reset edge comes 3 to 8 ns after its reference edge while ``valid`` does not move.
+sampled. The select and reset drivers take their timing from ``amp_reset`` through ramps starved by
+the line's held control voltages, so every select and reset edge comes 3 to 8 ns after its reference
+edge at every corner while ``valid`` does not move.
 Inside each reset period the drivers first short the outputs, tie the read bus to ``vcm`` and
 equalise the amplifier's first stage, then connect the empty dummy cell. Selects turn on at least 1 ns
 after the reset turns off and off at least 1 ns before the next reset. Between readouts the amplifier

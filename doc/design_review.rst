@@ -108,11 +108,13 @@ doc/datasheet.rst.
    * - C4
      - The select fell on the same clock edge as valid, so the SAR's sampling edge had no hold time.
      - Serious
-     - The drivers take their timing from ``amp_reset`` through an RC ramp, so the select falls 3 to
-       8 ns after the reference edge while ``valid`` falls on it. The sequencer's selects only name
-       the cell and change in the middle of the reset period.
-     - ``overlap`` prints the select's delay after the reference edge (the SAR hold time) and the
-       gaps; ``readback`` samples at the clock edge with the selects falling later.
+     - The drivers take their timing from ``amp_reset`` through ramps starved by the line's held
+       ``vctrl`` and ``vctrlp``, so the select falls 3.5 to 3.9 ns after the reference edge while
+       ``valid`` falls on it, and every select and reset edge lands 3.5 to 7.7 ns after it. The
+       sequencer's selects only name the cell and change in the middle of the reset period.
+     - ``overlap`` prints every edge's delay after the reference edge (the select's fall is the SAR
+       hold time) and the gaps, at the five corners and the three crossing corners; ``readback``
+       samples at the clock edge with the selects falling later.
    * - C5
      - Every DC capture and the 62.5 MHz sine rewrite each cell with the same value, so an incomplete
        write is invisible.
@@ -127,7 +129,7 @@ doc/datasheet.rst.
      - Serious
      - The dummy cell is 200 fF, twice a cell, which doubles the reset loop's feedback factor, and a
        resistor of about 10 kohm in series with each Miller capacitor keeps its margin (reset loop
-       37 MHz and 71 deg at ss_cold). The drivers' 23 ns dummy phase is unchanged.
+       37 MHz and 71 deg at ss_cold). The drivers' dummy phase is at least 28 ns.
      - ``settle`` on two fixed-seed mismatch instances at ss_cold and fs_hot prints the share of the
        offset left unsettled (row ``reset_offset_unsettled``, at most 1%); the read-back rows.
    * - D2
@@ -136,9 +138,10 @@ doc/datasheet.rst.
      - Serious
      - Two switched rails behind hvt headers opened by ``park``: one for the line, its tap loads, the
        launcher's gate and replica stages, the detector's tap inverters and the vctrlp replica, one
-       for the cells' write drivers. Every net that leaves a rail is clamped low by ``park`` (the
-       detector's tap inverter outputs, each cell's bottom-plate and write-gate drives) or ends in a
-       NOR with ``park`` (the launcher's end-of-pulse gate). Every pfet well stays on ``vdd``.
+       for the cells' write drivers and the select drivers' delay ramps. Every net that leaves a rail
+       is clamped low by ``park`` (the detector's tap inverter outputs, each cell's bottom-plate and
+       write-gate drives, the drivers' three delayed signals) or ends in a NOR with ``park`` (the
+       launcher's end-of-pulse gate). Every pfet well stays on ``vdd``.
      - ``pd`` at ff_hot in the CI run: 0.32 uA analog, 1.00 uA with the logic, the rails at 0.23 and
        0.07 V.
    * - D3
@@ -162,10 +165,16 @@ doc/datasheet.rst.
      - ``overlap`` and ``readback`` with that timing; the gate-level check of the flow's netlist is not
        built yet.
    * - D6
-     - Gate delays spread 2.7 to 1 over the corners, too much for a 3 to 5 ns window.
+     - Gate delays spread 2.7 to 1 over the corners, too much for a 3 to 5 ns window. The RC ramps
+       that replaced them followed the resistor and capacitor corners and reached 10.5 ns.
      - Minor
-     - A 3 to 8 ns window from an RC ramp; settling is measured to the SAR's edge.
-     - ``overlap`` at tt, ss_cold and ff_hot.
+     - A 3 to 8 ns window. Each delay is a ramp from an inverter with the line stage's starved devices
+       on the held ``vctrl`` and ``vctrlp``, whose current gives the line its locked 1 ns stage at
+       every corner, so the edges spread only 3.5 to 7.7 ns. The amplifier's equalisers are 8 um, so
+       that the 1.5 ns short this leaves clears the Miller capacitors. Settling is measured to the
+       SAR's edge.
+     - ``overlap`` at the five corners and the three crossing corners; ``settle`` with the drivers'
+       shortest short and dummy phase.
    * - D7
      - Cells 31 and 32 sample 4 to 5 ns after the stop edge, where the first reset used to switch.
      - Minor

@@ -489,3 +489,56 @@ gmin stepping, source stepping and then the transient operating point all fail, 
 low at the start, and with the parked vctrl and the detector's reset given as initial conditions
 the transient operating point ran for 14 CPU minutes without ending. The cause is not found, and
 make typ has no figure.
+
+Drivers: edges past 8 ns at the crossing corners
+------------------------------------------------
+The select and reset edges must come 3 to 8 ns after the reference edge, so that the SAR keeps its
+hold time and the read still settles before ``valid`` falls. With the delays taken from RC ramps
+(res_high_po into cap_mim) the dummy cell connected 9.3 ns after the edge at tt, and the last edge
+reached 10.5 ns at ff_rc_high and 10.4 ns at ss_rc_low. The resistors and capacitors move with their
+own corners, which the line and the amplifier do not follow. We now take every delay from a ramp
+driven by an inverter with the line stage's starved devices on the held vctrl and vctrlp, so its
+current is the one that gives a stage its locked 1 ns at every corner. The attempts, from
+``overlap`` over the five corners and the three crossing corners (first and last edge after the
+reference edge, and the shortest short):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Edges, ns
+     - Short, ns
+     - What it gave
+   * - 0
+     - RC ramps, as built before
+     - 3.9 to 9.3 tt; 3.5 to 10.5 at the crossing corners
+     - 2.2 tt
+     - the last edges miss 8 ns
+   * - 1
+     - starved ramps: a pair for ``early``, one for ``late`` and one for the short
+     - 3.81 to 7.39, and 3.81 to 7.37 at the crossing corners
+     - 1.09 (fs_hot)
+     - every edge met, but ``settle`` at ss_cold left 9.3 and 8.2% of the offset unsettled (1%
+       limit) and 0.90 mV of history, with a 1.1 ns short
+   * - 2
+     - amplifier equalisers from 4 to 8 um, the short near 1.6 ns, ``early`` shortened
+     - see the README (3.5 to 7.6)
+     - 1.47 (fs_hot)
+     - met, with ``settle`` as before
+
+The short of attempt 1 was too brief for the amplifier. At the end of a 1.1 ns short at ss_cold the
+Miller capacitors' inner plates still held 42 mV of the previous read, because the 4 um equaliser
+between them clears 0.5 V with a time constant near 0.5 ns. A 2 ns short left 1.0 and 1.45% of the
+offset, a 3 ns short 0.36 and 0.59%, but 3 ns does not fit between a select that falls after 3 ns, a
+1 ns gap and a dummy connected by 8 ns. With 8 um equalisers a 1.6 ns short leaves 0.05 and 0.22%.
+The wider equalisers left every phase margin of ``loop`` within 0.1 deg of the CI run.
+
+A single ramp for each delay would have been cheaper, but at tt the N-starved ramp takes 1.8 times
+as long as the P-starved one, because the line's starving currents are not equal (the stage hides
+this by passing one of each), and the ratio moves with the corner. So ``early``, which sets both
+the select's fall and the dummy's release, is a pair, and ``late`` uses its short P-starved edge
+where the short follows the select and its long N-starved edge where the select follows the dummy.
+
+The bench's off gap used to run from the select's fall to the dummy's connection. The short turns on
+first, so the gap is now taken to the short.

@@ -45,7 +45,7 @@ xcell32 tap32 inp inn vcm read32 read32b xp xn op on park vsw vdd vss skavo_cell
 xdummy rst rstb short shortb vcm xp xn op on vdd vss skavo_dummy
 
 * drivers, their delays on the write drivers' rail and the line's held control voltages
-xdrivers vdd vss vsw vctrl vctrlp amp_reset sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 rst rstb short shortb
+xdrivers vdd vss vsw park vctrl vctrlp amp_reset sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 rst rstb short shortb
 + read1 read1b read2 read2b read3 read3b read4 read4b read5 read5b read6 read6b read7 read7b read8 read8b
 + read9 read9b read10 read10b read11 read11b read12 read12b read13 read13b read14 read14b read15 read15b read16 read16b
 + read17 read17b read18 read18b read19 read19b read20 read20b read21 read21b read22 read22b read23 read23b read24 read24b

@@ -1,31 +1,42 @@
 * non-overlapping reset and select drivers
 * Supplies come first: past about 100 ports ngspice renames a node that shares its name with
 * a parameter (vdd), which leaves the gates unpowered.
-.subckt skavo_drivers vdd vss vsw vctrl vctrlp amp_reset sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 rst rstb short shortb
+.subckt skavo_drivers vdd vss vsw park vctrl vctrlp amp_reset sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 rst rstb short shortb
 + read1 read1b read2 read2b read3 read3b read4 read4b read5 read5b read6 read6b read7 read7b read8 read8b
 + read9 read9b read10 read10b read11 read11b read12 read12b read13 read13b read14 read14b read15 read15b read16 read16b
 + read17 read17b read18 read18b read19 read19b read20 read20b read21 read21b read22 read22b read23 read23b read24 read24b
 + read25 read25b read26 read26b read27 read27b read28 read28b read29 read29b read30 read30b read31 read31b read32 read32b
 
 * delays
-* Every delay is a ramp from an inverter with the line's starved devices on the held vctrl and
-* vctrlp, so its current is the one that gives the line its locked 1 ns stage at every corner, and
-* its load is gate capacitance like a tap's. A single ramp is N- or P-starved and moves up to about
-* 15% against the line over the corners, a pair moves less than 10%. The ramps and their inverters
-* run from the array's switched rail, so in power-down they leak nothing and their outputs fall
-* with the rail.
+* Each delay is a ramp from an inverter with a line stage's starved devices on the held vctrl and
+* vctrlp, so it runs on the current that gives the line its locked 1 ns stage at every corner, into a
+* gate-capacitance load like a tap's. One ramp is either N- or P-starved and moves by up to 15%
+* against the line over the corners; a pair, one of each, moves by less than 10%. The ramps sit on
+* the array's switched rail, and the three nets that leave it are clamped low by park.
+* vctrl must be routed to the array's edge as a quiet net, because it is held on the loop capacitor
+* while the drivers switch.
+
+* early: amp_reset after a pair of ramps, about 3 ns each way
 xearly1 amp_reset early_mid vctrl vctrlp vsw vdd vss drivers_ramp capw=3.2 capl=1
 xearly2 early_mid early_ramp vctrl vctrlp vsw vdd vss drivers_ramp capw=3.2 capl=1
 xearlyb early_ramp early_b vsw vdd vss drivers_inv
 xearly early_b early vsw vdd vss drivers_inv
-* P-starved as the reset starts, so the short follows the select's fall by about 1.5 ns; the
-* N-starved fall at the reset's end gives the select a wider gap after the dummy
+
+* late: early after one ramp
+* It is P-starved as the reset starts, so the short follows the select's fall by about 1.5 ns, and
+* N-starved at the reset's end, where the select may wait longer (about 2.5 ns).
 xlate1 early_b late_ramp vctrl vctrlp vsw vdd vss drivers_ramp capw=4.5 capl=1
 xlateb late_ramp late_b vsw vdd vss drivers_inv
 xlate late_b late vsw vdd vss drivers_inv
-* short width
+
+* short width, about 1.6 ns
 xshort1 late short_ramp vctrl vctrlp vsw vdd vss drivers_ramp capw=3 capl=1
 xshortend short_ramp short_end vsw vdd vss drivers_inv
+
+* power-down clamps
+XMclampearly early park vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMclamplate late park vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMclampshort short_end park vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * non-overlap
 * The select enable waits for early and late to fall, the short for late to rise, and the dummy for

@@ -50,12 +50,18 @@ reason; that list is printed at the end of every CI run.
 | Line rail at the first launch | | 1.798 V tt, 1.618 V at the 1.62 V corners, 54 ns after release | `wake`, signoff sim |
 | Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 207 tt, 262 ss_cold, 186 ff_hot, 290 sf_cold, 177 fs_hot ps; static error 1.6, 13, 34, 12, 13 ps (both open at the hot corners) | `pfd_skew`, signoff sim |
 | Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 1.4 tt, 0.7 ss_cold, 3.2 ff_hot, 3.2 sf_cold, 2.2 fs_hot % worst over the range | `pump`, signoff sim |
-| Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns, before the switched rails; 3.5 to 10.5 ns over the crossing corners below | `overlap`, signoff sim |
+| Select and reset edges after the reference edge (the select's fall is the SAR hold) | 3 to 8 ns | first / last edge 3.59 / 7.45 tt, 3.72 / 7.60 ss_cold, 3.52 / 7.35 ff_hot, 3.63 / 7.30 sf_cold, 3.62 / 7.51 fs_hot ns; the select falls 3.52 (ff_hot) to 3.89 ns (ss_cold) after the edge; crossing corners below | `overlap`, signoff sim |
 
 Figures marked CI run come from the whole `.ci/run` on a clean clone of commit d194f0c, which took 71
 minutes of wall time on 8 cores while other runs shared the machine. The `signoff sim` figures come
 from single runs of the same circuits while designing (the detector and pump figures from before the
 switched rails were merged).
+
+The amplifier's equalisers were widened and the `settle` bench moved to the drivers' present reset
+timing after that run. With both, `settle` (signoff sim) gave 42.9 tt, 45.9 ss_cold and 47.7 fs_hot ns
+of settling, and left 0.014 and 0.58% (ss_cold) and 0.080 and 0.17% (fs_hot) of the offset
+unsettled; `readback` at tt gave 0.82% gain error and 1.71 mV offset, worst of two samples, and `pd`
+0.999 uA at ff_hot.
 
 The macro bench starts the loop at each corner's locked vctrl with the sequencer's wake count cut to
 4 periods, triggers as soon as `ready` rises, and holds the input sine once its window is written, so
@@ -95,15 +101,19 @@ of every CI run.
 | Amplifier, `settle` | settling, ns / offset left by the reset, % (2 samples) | 43.2 / 0.16 | 52.0 / 0.93 | 34.1 / 0.53 |
 | Cell, `write_path` | write time constant, ns | 0.085 | 0.035 | 0.180 |
 | Cell, `droop` | droop over the hold, mV | 0.063 | 0.055 | 0.062 |
-| Drivers, `overlap` | select gaps on / off, ns; edges after the reference edge, ns | 1.65 / 3.70; 3.5 to 7.5 | 2.63 / 5.62; 4.1 to 10.5 | 2.10 / 4.33; 5.2 to 10.4 |
+| Drivers, `overlap` | select gaps on / off, ns; edges after the reference edge, ns | 2.47 / 1.48; 3.61 to 7.31 | 2.61 / 1.66; 3.52 to 7.34 | 2.47 / 1.34; 3.72 to 7.62 |
 | Power-down, `pd` | current, uA | 0.84 | 1.00 | 0.68 |
 
 Four things stand out. The stage bench's vctrl search failed at ss_rc_low because it converged exactly
 and then divided by zero; the bench is mended. The detector's overlap (186 ps) and static error
 (34 ps) at ff_rc_high miss the design review's 200 to 300 ps and 30 ps, as at ff_hot. The drivers'
-last select or reset edge comes 10.5 ns (ff_rc_high) and 10.4 ns (ss_rc_low) after the reference
-edge, past the 3 to 8 ns that the SAR's hold time and the amplify phase were planned with; read
-settling (52 ns at ff_rc_high, counted from the select's edge) still ends more than 30 ns before `valid` falls. The loop's lock error at ff_rc_high is 54 ps, as at ff_hot (51 ps), where the wake-up row is open. The last three are listed in `signoff/pending`.
+last edge came 10.5 ns (ff_rc_high) and 10.4 ns (ss_rc_low) after the reference edge while their
+delays were RC ramps, which follow the resistor and capacitor corners. Their delays now come from
+ramps starved by the line's held vctrl and vctrlp, and the row above is from those drivers: every
+edge lands 3.5 to 7.7 ns after the reference edge at every corner (the drivers' off gap is now taken
+from the select's fall to the short, which turns on before the dummy). The loop's lock error at
+ff_rc_high is 54 ps, as at ff_hot (51 ps), where the wake-up row is open. The detector and the loop
+are listed in `signoff/pending`.
 
 ## Use
 
