@@ -60,8 +60,9 @@ switched rails were merged).
 The amplifier's equalisers were widened and the `settle` bench moved to the drivers' present reset
 timing after that run. With both, `settle` (signoff sim) gave 42.9 tt, 45.9 ss_cold and 47.7 fs_hot ns
 of settling, and left 0.014 and 0.58% (ss_cold) and 0.080 and 0.17% (fs_hot) of the offset
-unsettled; `readback` at tt gave 0.82% gain error and 1.71 mV offset, worst of two samples, and `pd`
-0.999 uA at ff_hot.
+unsettled; `readback` at tt gave 0.82% gain error, 2.74 mV offset, 0.044% gain spread and 0.39 mV
+offset spread, worst of two samples (364 and 391 s a run), and `pd` 0.999 uA at ff_hot. The drivers
+added devices ahead of the cells, so those two samples are other mismatch draws than the CI run's.
 
 The macro bench starts the loop at each corner's locked vctrl with the sequencer's wake count cut to
 4 periods, triggers as soon as `ready` rises, and holds the input sine once its window is written, so
