@@ -54,7 +54,7 @@ reason; that list is printed at the end of every CI run.
 | Line rail at the first launch | | 1.798 V tt, 1.618 V at the 1.62 V corners, 54 ns after release | `wake`, signoff sim |
 | Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 230 tt, 255 ss_cold, 247 ff_hot, 269 sf_cold, 234 fs_hot ps; static error 5.0, 23, 26, 2.1, 8.5 ps | `pfd_skew`, signoff sim |
 | Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 3.4 tt, 5.3 ss_cold, 1.8 ff_hot, 7.7 sf_cold, 2.7 fs_hot % worst over the range, the up side the weaker at every corner | `pump`, signoff sim |
-| Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns, before the switched rails; 3.5 to 10.5 ns over the crossing corners below | `overlap`, signoff sim |
+| Select and reset edges after the reference edge (the select's fall is the SAR hold) | 3 to 8 ns | first / last edge 3.59 / 7.45 tt, 3.72 / 7.60 ss_cold, 3.52 / 7.35 ff_hot, 3.63 / 7.30 sf_cold, 3.62 / 7.51 fs_hot ns; the select falls 3.52 (ff_hot) to 3.89 ns (ss_cold) after the edge; crossing corners below | `overlap`, signoff sim |
 | Storage row DRC, LVS, extraction, layout fault | 0 errors, match, LVS catches the fault | pass (KLayout and Magic DRC, netgen LVS, extraction, `read_switch_off_bus`), area 84,851 um2 at a 28.0 um cell pitch | `signoff run signoff/skavo_store.toml`, SIGNOFF PASS |
 | Read bus input capacitance, xp and xn (own row) | 250 fF | 226.5 and 227.9 fF at tt, 229.1 and 230.5 at ss_cold, 223.5 and 224.9 at ff_hot; outputs op and on 448.7 and 440.5 fF at tt | `bus` of skavo_store.toml, same run |
 | xp against xn (own row) | 1% | 0.63% tt, 0.62% ss_cold, 0.64% ff_hot | `bus`, same run |
@@ -69,6 +69,13 @@ from single runs of the same circuits while designing. The detector and pump fig
 timer with both starved halves (doc/failures.rst). With that detector, `wake` (signoff sim) read
 13 ps at tt and 52 ps at ff_hot, where the loop settles with a steady error of -52 ps, and `pd` read
 0.9996 uA at ff_hot (0.318 analog).
+
+The amplifier's equalisers were widened and the `settle` bench moved to the drivers' present reset
+timing after that run. With both, `settle` (signoff sim) gave 42.9 tt, 45.9 ss_cold and 47.7 fs_hot ns
+of settling, and left 0.014 and 0.58% (ss_cold) and 0.080 and 0.17% (fs_hot) of the offset
+unsettled; `readback` at tt gave 0.82% gain error, 2.74 mV offset, 0.044% gain spread and 0.39 mV
+offset spread, worst of two samples (364 and 391 s a run), and `pd` 0.999 uA at ff_hot. The drivers
+added devices ahead of the cells, so those two samples are other mismatch draws than the CI run's.
 
 The macro bench starts the loop at each corner's locked vctrl with the sequencer's wake count cut to
 4 periods, triggers as soon as `ready` rises, and holds the input sine once its window is written, so
@@ -108,15 +115,18 @@ of every CI run.
 | Amplifier, `settle` | settling, ns / offset left by the reset, % (2 samples) | 43.2 / 0.16 | 52.0 / 0.93 | 34.1 / 0.53 |
 | Cell, `write_path` | write time constant, ns | 0.085 | 0.035 | 0.180 |
 | Cell, `droop` | droop over the hold, mV | 0.063 | 0.055 | 0.062 |
-| Drivers, `overlap` | select gaps on / off, ns; edges after the reference edge, ns | 1.65 / 3.70; 3.5 to 7.5 | 2.63 / 5.62; 4.1 to 10.5 | 2.10 / 4.33; 5.2 to 10.4 |
+| Drivers, `overlap` | select gaps on / off, ns; edges after the reference edge, ns | 2.47 / 1.48; 3.61 to 7.31 | 2.61 / 1.66; 3.52 to 7.34 | 2.47 / 1.34; 3.72 to 7.62 |
 | Power-down, `pd` | current, uA | 0.84 | 1.00 | 0.68 |
 
 Three things stand out. The stage bench's vctrl search failed at ss_rc_low because it converged exactly
-and then divided by zero; the bench is mended. The drivers'
-last select or reset edge comes 10.5 ns (ff_rc_high) and 10.4 ns (ss_rc_low) after the reference
-edge, past the 3 to 8 ns that the SAR's hold time and the amplify phase were planned with; read
-settling (52 ns at ff_rc_high, counted from the select's edge) still ends more than 30 ns before `valid` falls. The loop's lock error at ff_rc_high is 54 ps, as at ff_hot (51 ps), where the wake-up row is open. The last two are listed in `signoff/pending`. The detector and pump
-rows were rerun after the detector's timer gained its P-starved half.
+and then divided by zero; the bench is mended. The drivers' last edge came 10.5 ns (ff_rc_high) and
+10.4 ns (ss_rc_low) after the reference edge while their delays were RC ramps, which follow the
+resistor and capacitor corners. Their delays now come from ramps starved by the line's held vctrl and
+vctrlp, and every edge lands 3.5 to 7.7 ns after the reference edge at every corner (the drivers' off
+gap is now taken from the select's fall to the short, which turns on before the dummy). The loop's
+lock error at ff_rc_high is 54 ps, as at ff_hot (51 ps), where the wake-up row is open; it is listed
+in `signoff/pending`. The detector and pump rows were rerun after the detector's timer gained its
+P-starved half.
 
 ## Storage row layout
 
