@@ -103,6 +103,7 @@ set local_slots 10
 set global_pitch 1.2
 set local_pitch 0.46
 set track_height 0.32
+set local_height 0.2
 set device_depth 6.2
 set cap_band 16.0
 set tap_y 1.0
@@ -205,6 +206,26 @@ proc draw_tier {tier placed cap_nets cap_side} {
     if {[llength $locals] > $local_slots} { error "tier $tier needs [llength $locals] local tracks" }
     set plates [lmap net {selb sel rstb rst ptop pbot nbot ntop vcm} {expr {$net in $locals ? $net : [continue]}}]
     set locals [concat $plates [lmap net $locals {expr {$net in $plates ? [continue] : $net}}]]
+
+    # Empty slots (-) go beside the write driver's nets, tgp first. tgp swings against bp and tgn, so
+    # a neighbour on 0.14 um spacing loads its driver twice over.
+    set spaced {}
+    foreach net $locals {
+        set previous [lindex $spaced end]
+        if {$previous ne "" && "tgp" in [list $net $previous]} { lappend spaced - }
+        lappend spaced $net
+    }
+    set spare [expr {$local_slots - [llength $spaced]}]
+    set locals {}
+    foreach net $spaced {
+        set previous [lindex $locals end]
+        if {$spare > 0 && $previous in {wr wrb bp tgn} && $net in {wr wrb bp tgn}} {
+            lappend locals -
+            incr spare -1
+        }
+        lappend locals $net
+    }
+    if {[llength $locals] > $local_slots} { error "tier $tier needs [llength $locals] local tracks" }
     set tracks [concat $globals $locals]
 
     # columns: {x net y_from}, placed left to right
@@ -349,10 +370,11 @@ proc draw_tier {tier placed cap_nets cap_side} {
 }
 
 # Links: each net on more than one tier, and vss up to the bus, on its own column past the devices
-set link_order {ptop pbot vss nbot ntop vdd vcm bp tgp tgn sel}
+# tgp's link is the last, beside sel, which is quiet through a write.
+set link_order {ptop pbot vss nbot ntop vdd vcm bp tgn sel tgp}
 
 proc draw_block {block tiers cap_nets cap_side} {
-    global link_order bus_tracks track_height
+    global link_order bus_tracks local_height
     set partners {pbot nbot nbot pbot ptop ntop ntop ptop}
     set placed [lmap devices $tiers {place_devices $devices}]
     cap_cell $cap_side
@@ -387,7 +409,7 @@ proc draw_block {block tiers cap_nets cap_side} {
             if {$net in [dict get $result locals]} {
                 set y [track_y $tier [lsearch [dict get $result tracks] $net]]
                 set first [tcl::mathfunc::min {*}[lmap column [dict get $result columns] {expr {[lindex $column 1] in $pair ? [lindex $column 0] : [continue]}}]]
-                rect metal1 [expr {$first - 0.13}] [expr {$y - $track_height / 2}] [expr {$x + 0.13}] [expr {$y + $track_height / 2}]
+                rect metal1 [expr {$first - 0.13}] [expr {$y - $local_height / 2}] [expr {$x + 0.13}] [expr {$y + $local_height / 2}]
             }
         }
         set x [expr {$x + 0.5}]
@@ -396,9 +418,10 @@ proc draw_block {block tiers cap_nets cap_side} {
     # local tracks that have no link span their own columns
     foreach result $drawn tier {0 1 2 3} {
         foreach net [dict get $result locals] {
+            if {$net eq "-"} { continue }
             set xs [lmap column [dict get $result columns] {expr {[lindex $column 1] eq $net ? [lindex $column 0] : [continue]}}]
             set y [track_y $tier [lsearch [dict get $result tracks] $net]]
-            rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$y - $track_height / 2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$y + $track_height / 2}]
+            rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$y - $local_height / 2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$y + $local_height / 2}]
         }
     }
 
