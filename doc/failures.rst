@@ -615,6 +615,64 @@ What is left is to shorten those nets (the driver tier next to the write tier, o
 instead of tracks through three tiers) or to size the drivers for the drawn loads, which costs power,
 and then to rerun ss_cold.
 
+Storage row: the write driver's wiring cut in the drawing
+--------------------------------------------------------
+The ss_cold miss was put down to the wiring on bp, tgp, tgn, ptop and ntop, so we first tried to cut
+it in the drawing. In the extraction of cell 16, tgp coupled 11.2 fF into tgn and 6.5 fF into bp.
+Both swing against tgp, so that charge is drawn twice over, and most of it came from tracks
+on 0.14 um spacing and from tgp's link column between those of bp and tgn. Two changes were drawn:
+
+1. tgp gets a spare slot on each side in every channel, spare slots go between wr, wrb, bp and tgn
+   where a channel has room, and tgp's link moves to the end, beside sel, which is quiet through a
+   write.
+2. The local tracks are drawn 0.2 um wide instead of 0.32, with the vias' own pads where columns
+   land.
+
+Both were DRC clean and matched in netgen. The pitch stays at 28.04 um and the bus rows did not move
+(226.5 and 227.9 fF at tt), but the lowest channel now uses its last slots, so the row is 1.84 um
+taller (86,664 um2). Wiring capacitance per net, cell 16, in fF:
+
+================================  =====  =====  =====  =====  =====  ===========  ==========
+Drawing                           bp     tgp    tgn    ptop   ntop   tgp to tgn   tgp to bp
+================================  =====  =====  =====  =====  =====  ===========  ==========
+as before                         44.2   37.6   45.1   42.7   45.7   11.2         6.5
+spare slots around tgp            43.2   32.4   44.1   42.7   45.6   7.4          2.8
+and 0.2 um local tracks (kept)    41.4   31.5   42.6   40.5   43.2   7.0          2.5
+================================  =====  =====  =====  =====  =====  ===========  ==========
+
+Read-back on each extraction at ss_cold (``signoff sim signoff/skavo.toml readback --corner ss_cold
+--samples 2``):
+
+================================  ============  ============  ============  =============
+Drawing                           Gain error    Offset        Gain spread   Offset spread
+================================  ============  ============  ============  =============
+as before                         4.84, 4.84%   1.25, 3.89    0.97, 0.99%   0.37, 0.45
+spare slots around tgp            4.81, 4.87%   1.29, 3.81    0.97, 0.99%   0.25, 0.39
+and 0.2 um local tracks (kept)    4.81, 4.84%   1.32, 3.44    0.96, 0.97%   0.23, 0.36
+================================  ============  ============  ============  =============
+
+Offsets are in mV. At tt the kept drawing reads a gain error of 1.58 and 1.58% (1.81 and 1.91%
+before), a gain spread of 0.109 and 0.111%, offsets of 1.46 and 4.16 mV and offset spreads of 0.42
+and 0.43 mV. About 16 fF came off the five nets together and the gain error at ss_cold did not move. By
+the schematic split (2.06 points for about 190 fF) that cut was worth less than 0.2 points, so the
+result agrees with the split, and it shows that trimming tracks will not close the row. Most of
+what is left is the length itself. bp and tgn each run a full-width track in three tiers and a link
+column through two channels, and every gate and drain drops on its own metal2 column across its
+channel. Getting near the 2 to 4 fF the drivers were sized for needs the drivers beside the
+switches they drive, which means a different cell plan (for example the driver's last stages in the
+write tier, which has about 4 um to spare at this pitch, against about 9 um needed).
+
+We then tried the drivers' last stages wider within the same footprint, each finger no longer than
+the dummy's 5 um: MP2 and MN2 from 4 and 2 um to 5 and 2.5 um (bp), MP3 and MN3 from 3 and 1.5 to 5
+and 2.5 um (tgp), MP4 and MN4 from 8 and 4 to 10 and 5 um in two fingers (tgn). The row stayed DRC
+clean and matched, at the same pitch. At ss_cold it read a gain error of 3.66 and 3.77%, a gain spread
+of 0.59 and 0.63%, offsets of 1.67 and 4.14 mV and offset spreads of 0.50 and 0.51 mV. Both rows are
+still missed, although the gain error follows the drivers' strength far more than it followed the
+trimmed wiring. We did not keep the sizes. The active power row was not rerun on them (the macro
+bench is budgeted at an hour), and the extra gate and junction charge of every write would come
+out of the 85 uW left under the 1.5 mW limit. Stronger drivers beyond this need a wider tier, and so a
+longer row and a heavier bus.
+
 Intervals bench: the second pass at sf_cold started half switched
 -----------------------------------------------------------------
 In the CI run after the switched rails were built, 17 of the 40 sf_cold mismatch runs of

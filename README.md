@@ -55,13 +55,13 @@ reason; that list is printed at the end of every CI run.
 | Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 230 tt, 255 ss_cold, 247 ff_hot, 269 sf_cold, 234 fs_hot ps; static error 5.0, 23, 26, 2.1, 8.5 ps | `pfd_skew`, signoff sim |
 | Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 3.4 tt, 5.3 ss_cold, 1.8 ff_hot, 7.7 sf_cold, 2.7 fs_hot % worst over the range, the up side the weaker at every corner | `pump`, signoff sim |
 | Select delay after the reference edge (SAR hold) | 3 to 8 ns | 3.9 tt, 6.9 ss_cold ns, before the switched rails; 3.5 to 10.5 ns over the crossing corners below | `overlap`, signoff sim |
-| Storage row DRC, LVS, extraction, layout fault | 0 errors, match, LVS catches the fault | pass (KLayout and Magic DRC, netgen LVS, extraction, `read_switch_off_bus`), area 84,851 um2 at a 28.0 um cell pitch | `signoff run signoff/skavo_store.toml`, SIGNOFF PASS |
+| Storage row DRC, LVS, extraction, layout fault | 0 errors, match, LVS catches the fault | pass (KLayout and Magic DRC, netgen LVS, extraction, `read_switch_off_bus`), area 86,664 um2 at a 28.0 um cell pitch | `signoff run signoff/skavo_store.toml`, SIGNOFF PASS |
 | Read bus input capacitance, xp and xn (own row) | 250 fF | 226.5 and 227.9 fF at tt, 229.1 and 230.5 at ss_cold, 223.5 and 224.9 at ff_hot; outputs op and on 448.7 and 440.5 fF at tt | `bus` of skavo_store.toml, same run |
 | xp against xn (own row) | 1% | 0.63% tt, 0.62% ss_cold, 0.64% ff_hot | `bus`, same run |
 | Output-to-input coupling of the bus (own row) | 0.3% of 100 fF | 0.115% at each of the three corners | `bus`, same run |
-| Read-back gain error on the extracted row | 3% | 1.81 and 1.91% at tt; 4.84 and 4.84% at ss_cold (missed) | `readback`, signoff sim, two samples at each corner |
-| Read-back offset on the extracted row | 6 mV | 0.80 and 4.70 mV at tt; 1.25 and 3.89 mV at ss_cold | `readback`, same runs |
-| Read-back gain and offset spread on the extracted row | 0.5%, 2 mV | 0.155 and 0.157%, 0.37 and 0.47 mV at tt; 0.97 and 0.99% (missed), 0.37 and 0.45 mV at ss_cold | `readback`, same runs |
+| Read-back gain error on the extracted row | 3% | 1.58 and 1.58% at tt; 4.81 and 4.84% at ss_cold (missed) | `readback`, signoff sim, two samples at each corner |
+| Read-back offset on the extracted row | 6 mV | 1.46 and 4.16 mV at tt; 1.32 and 3.44 mV at ss_cold | `readback`, same runs |
+| Read-back gain and offset spread on the extracted row | 0.5%, 2 mV | 0.109 and 0.111%, 0.42 and 0.43 mV at tt; 0.96 and 0.97% (missed), 0.23 and 0.36 mV at ss_cold | `readback`, same runs |
 
 Figures marked CI run come from the whole `.ci/run` on a clean clone of commit d194f0c, which took 71
 minutes of wall time on 8 cores while other runs shared the machine. The `signoff sim` figures come
@@ -142,7 +142,9 @@ above its own channel of metal1 tracks:
 Every device terminal drops to its net's track on a metal2 column of its own, so wires can only meet at
 a via that the script places. A net used in more than one tier meets on a metal2 link at the cell's
 right end, past every device. The two storage capacitors sit under the read tier and reach its plate
-tracks through four columns between the wells.
+tracks through four columns between the wells. Local tracks are 0.2 um wide on a 0.46 um pitch. tgp
+has a spare slot on each side in every channel and the last link column, beside sel, because bp and
+tgn swing against it and a close neighbour would load its driver twice over.
 
 The read bus runs on metal3 above the read tier, in the order vss, xp, xn, vss, op, on, vss at a 1.6 um
 pitch, and only the read switches' own drops reach it. Each drop runs to the upper track of its pair,
