@@ -826,3 +826,14 @@ where the short follows the select and its long N-starved edge where the select 
 
 The bench's off gap used to run from the select's fall to the dummy's connection. The short turns on
 first, so the gap is now taken to the short.
+
+Storage row: the extraction in the whole macro
+----------------------------------------------
+With the drawn row's extraction in every bench (before the last wiring cut), the macro at tt read
+1.99 mW of active power against 1.415 mW on the schematic, and 33.3 dB against 49.3 dB. The extra
+1.78 mW while running (1.21 mW before) is the write drivers charging about 190 fF more a cell each
+period: 32 cells times 190 fF times (1.8 V) squared at 31.25 MHz is 0.62 mW. The line's taps also
+drive the drawn write nets, so the loop moved vctrl from the macro's starting value of 1.027 V to
+1.117 V within its four wake periods, and the capture came before it settled. The design's benches
+therefore simulate the row's schematic with its wire estimates again, and the drawing stays in its own
+configuration until the drivers sit beside the switches they drive.

@@ -26,8 +26,16 @@ xdrivers vdd vss vsw park vctrl vctrlp amp_reset sel1 sel2 sel3 sel4 sel5 sel6 s
 + skavo_drivers
 
 * wire estimates
-* Each driver channel sits under its own cell, so a select line is short (5 fF). The bus, the input
-* lines and vcm are in the drawn row.
+* Cells sit in one row at a 25 um pitch with the dummy next to the amplifier, so the read bus,
+* the input lines and vcm run about 830 um. Metal 2 next to neighbours is taken as 0.12 fF/um.
+* Each driver channel sits under its own cell, so a select line is short (5 fF).
+cwxp xp vss 100f
+cwxn xn vss 100f
+cwop op vss 100f
+cwon on vss 100f
+cwinp inp vss 100f
+cwinn inn vss 100f
+cwvcm vcm vss 100f
 cwread1 read1 vss 5f
 cwread1b read1b vss 5f
 cwread2 read2 vss 5f

@@ -183,8 +183,12 @@ the net select charge into the two bottom plates differs by 0.02 fF.
 extracts the row, matches it against the schematic with netgen and writes the extraction that signoff
 simulates (`signoff extract`). The LVS views of the cells are their xschem netlists without the wire
 estimates, because the drawn row carries its own wires. `signoff/skavo_store.toml` signs the row off
-alone (DRC, LVS, extraction, its bus rows and the planted layout fault), and `signoff/skavo.toml`
-simulates its extraction in every bench that reaches the array. `make layout-png` renders the left end
+alone (DRC, LVS, extraction, its bus rows and the planted layout fault). `signoff/skavo.toml` still
+simulates the row's schematic with the wire estimates, because the extraction is not good enough to
+take into the design: its write-driver nets carry about 190 fF of wiring a cell, and with it the
+macro at tt read 1.99 mW of active power and 33.3 dB, and the read-back at ss_cold missed gain error
+and spread (figures above, `signoff/pending`). The drivers have to sit beside the switches they drive,
+which is a new cell plan. `make layout-png` renders the left end
 of the row into doc/skavo_store.png with KLayout.
 
 ## Use
