@@ -706,8 +706,12 @@ make typ: no operating point on the design with switched rails
 The run from power-down release converged before the rails were built. On the present design
 gmin stepping, source stepping and then the transient operating point all fail, with pd high or
 low at the start, and with the parked vctrl and the detector's reset given as initial conditions
-the transient operating point ran for 14 CPU minutes without ending. The cause is not found, and
-make typ has no figure.
+the transient operating point ran for 14 CPU minutes without ending. With pd high from the start
+the operating point still fails. Started running from the lock value instead, as the macro bench
+starts, with the detector's flip-flops reset in the operating point and pd asserted at 20 ns, the
+operating point converged (true gmin stepping) and the transient ran. That run was stopped by a
+10,000 s time-out given in the shell after about 2.8 CPU hours, before it ended, so make typ still
+has no figure.
 
 Sequencer bench on the routed netlist: races through the clock tree
 ------------------------------------------------------------------
