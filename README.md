@@ -32,20 +32,20 @@ reason; that list is printed at the end of every CI run.
 
 | Row or check | Limit | Figure | Run |
 |---|---|---|---|
-| Whole macro, 62.5 MHz sine SNDR | 40 dB at tt, 33 dB at every corner | 49.3 tt, 41.9 ss_cold, 51.7 ff_hot, 49.9 sf_cold, 44.2 fs_hot dB | `macro`, CI run |
-| Active power at tt | 1.5 mW | 1.415 mW: 1.206 analog while the line runs (0.638 while reading) and 0.208 for the sequencer, an upper bound from the tt Liberty with every pin switching each period | `macro`, CI run |
-| Sampling interval spread | 900 ps^2 | mean of 40 mismatch samples: 452 tt, 518 ss_cold, 705 ff_hot, 438 fs_hot ps^2 (CI run); sf_cold 529 ps^2, mean of 16 samples with bypass off (signoff sim), after 17 of 40 CI runs gave no value with bypass on | `intervals` |
-| Pulse survival at ss_cold | 0.70 | 0.879 lowest of 40 mismatch samples | `intervals`, CI run |
-| Read-back gain error | 3% | 0.82 tt, 1.11 ss_cold, 0.89 ff_hot, 0.97 sf_cold, 1.03 fs_hot %, worst of five samples | `readback`, CI run |
-| Read-back offset | 6 mV | 3.78 tt, 4.12 ss_cold, 4.06 ff_hot, 3.86 sf_cold, 3.69 fs_hot mV, worst of five samples | `readback`, CI run |
-| Read-back gain spread | 0.5% | 0.048 tt, 0.180 ss_cold, 0.057 ff_hot, 0.107 sf_cold, 0.075 fs_hot %, worst of five samples | `readback`, CI run |
-| Read-back offset spread | 2 mV | 0.37 tt, 0.50 ss_cold, 0.43 ff_hot, 0.39 sf_cold, 0.33 fs_hot mV, worst of five samples | `readback`, CI run |
-| Readout settling to 0.5% | 90 ns | 42.8 tt, 45.8 ss_cold, 41.5 ff_hot, 40.3 sf_cold, 47.6 fs_hot ns | `settle`, CI run |
-| Main loop phase margin | 55 deg | 86.9 tt, 83.4 ss_cold, 83.3 ff_hot, 86.5 sf_cold, 82.6 fs_hot | `loop` on the leaf through its generated loop-broken view, CI run |
-| First- and second-stage CM phase margins | 45 deg | 101.2 to 107.8 and 81.1 to 86.6 over the five corners | `loop`, CI run |
-| Offset left unsettled by the reset | 1% (own row) | 0.13 and 0.56 ss_cold, 0.02 and 0.23 fs_hot %, two mismatch samples, against the bus after a held dummy phase | `settle`, CI run |
-| Wake-up lock error | 50 ps | 6 tt, 14 ss_cold, 51 ff_hot, 12 sf_cold, 10 fs_hot ps (open at ff_hot) | `wake`, CI run |
-| Power-down current at ff_hot | 2 uA | 0.999 uA: 0.317 analog, 0.682 logic leakage from the ff_100C_1v95 Liberty | `pd`, CI run |
+| Whole macro, 62.5 MHz sine SNDR | 40 dB at tt, 33 dB at every corner | 46.3 tt, 41.6 ss_cold, 48.0 ff_hot, 52.6 sf_cold, 45.1 fs_hot dB | `macro`, CI run |
+| Active power at tt | 1.5 mW | 1.419 mW, analog while the line runs plus the sequencer, an upper bound from the tt Liberty with every pin switching each period | `macro`, CI run |
+| Sampling interval spread | 900 ps^2 | mean of 40 mismatch samples: 471 tt, 510 ss_cold, 757 ff_hot, 539 sf_cold, 447 fs_hot ps^2 | `intervals`, CI run |
+| Pulse survival at ss_cold | 0.70 | 0.880 lowest of 40 mismatch samples | `intervals`, CI run |
+| Read-back gain error | 3% | 0.81 tt, 1.09 ss_cold, 0.91 ff_hot, 1.00 sf_cold, 1.00 fs_hot %, worst of five samples (schematic row with wire estimates) | `readback`, CI run |
+| Read-back offset | 6 mV | 4.50 tt, 4.65 ss_cold, 4.63 ff_hot, 4.66 sf_cold, 4.66 fs_hot mV, worst of five samples | `readback`, CI run |
+| Read-back gain spread | 0.5% | 0.036 tt, 0.169 ss_cold, 0.049 ff_hot, 0.127 sf_cold, 0.088 fs_hot %, worst of five samples | `readback`, CI run |
+| Read-back offset spread | 2 mV | 0.40 tt, 0.42 ss_cold, 0.45 ff_hot, 0.34 sf_cold, 0.34 fs_hot mV, worst of five samples | `readback`, CI run |
+| Readout settling to 0.5% | 90 ns | 42.9 tt, 45.9 ss_cold, 41.6 ff_hot, 40.4 sf_cold, 47.7 fs_hot ns | `settle`, CI run |
+| Main loop phase margin | 55 deg | 86.9 tt, 83.6 ss_cold, 83.3 ff_hot, 86.6 sf_cold, 82.6 fs_hot | `loop` on the leaf through its generated view, CI run |
+| First- and second-stage CM phase margins | 45 deg | 101.0 to 107.6 and 82.9 to 87.7 over the five corners | `loop`, CI run |
+| Offset left unsettled by the reset | 1% (own row) | worst of two mismatch samples 0.58 ss_cold, 0.17 fs_hot % | `settle`, CI run |
+| Wake-up lock error | 50 ps | 13 tt, 16 ss_cold, 52 ff_hot, 11 sf_cold, 8 fs_hot ps (open at ff_hot) | `wake`, CI run |
+| Power-down current at ff_hot | 2 uA | 0.996 uA, analog plus the logic leakage from the ff_100C_1v95 Liberty | `pd`, CI run |
 | Wake-up from an empty loop capacitor, pd low, rst_n released | 50 ps | 38 tt, 58 ss_cold, 101 ff_hot, 115 sf_cold, 39 fs_hot ps after 1.6 us; locks at every corner, under 50 ps from period 48 to 65 (open) | `wake_empty`, signoff sim |
 | Sequencer bench failures (RTL and Yosys netlist) | 0 | 0 and 0 over 400 random scenarios, 284 complete readouts each | `logic`, signoff sim |
 | Unknown sequencer outputs after reset (RTL and Yosys netlist) | 0 | 0 and 0 of 29,688 samples | `logic`, signoff sim |
@@ -63,36 +63,27 @@ reason; that list is printed at the end of every CI run.
 | Read-back offset on the extracted row | 6 mV | 1.46 and 4.16 mV at tt; 1.32 and 3.44 mV at ss_cold | `readback`, same runs |
 | Read-back gain and offset spread on the extracted row | 0.5%, 2 mV | 0.109 and 0.111%, 0.42 and 0.43 mV at tt; 0.96 and 0.97% (missed), 0.23 and 0.36 mV at ss_cold | `readback`, same runs |
 
-Figures marked CI run come from the whole `.ci/run` on a clean clone of commit d194f0c, which took 71
-minutes of wall time on 8 cores while other runs shared the machine. The `signoff sim` figures come
-from single runs of the same circuits while designing. The detector and pump figures are from the
-timer with both starved halves (doc/failures.rst). With that detector, `wake` (signoff sim) read
-13 ps at tt and 52 ps at ff_hot, where the loop settles with a steady error of -52 ps, and `pd` read
-0.9996 uA at ff_hot (0.318 analog).
-
-The amplifier's equalisers were widened and the `settle` bench moved to the drivers' present reset
-timing after that run. With both, `settle` (signoff sim) gave 42.9 tt, 45.9 ss_cold and 47.7 fs_hot ns
-of settling, and left 0.014 and 0.58% (ss_cold) and 0.080 and 0.17% (fs_hot) of the offset
-unsettled; `readback` at tt gave 0.82% gain error, 2.74 mV offset, 0.044% gain spread and 0.39 mV
-offset spread, worst of two samples (364 and 391 s a run), and `pd` 0.999 uA at ff_hot. The drivers
-added devices ahead of the cells, so those two samples are other mismatch draws than the CI run's.
+Figures marked CI run come from the whole `.ci/run` on a clean clone of commit ba686f1 with an empty
+HOME, which took 72.5 minutes of wall time on 8 cores and ended SIGNOFF OPEN for skavo (wake_up and
+model_agreement open, both on the pending list) and SIGNOFF PASS for skavo_store. The `signoff sim`
+figures come from single runs of the same circuits while designing. No run took more than 1.93 GB.
 
 The macro bench starts the loop at each corner's locked vctrl with the sequencer's wake count cut to
 4 periods, triggers as soon as `ready` rises, and holds the input sine once its window is written, so
 the line runs for about 230 ns of the 4.4 us run; the wake from power-down is the `wake` bench's.
 
-CPU a run in that CI run (ngspice's elapsed time on a shared machine, every deck prints its own with
-`rusage all`):
+CPU a run in that CI run (ngspice's elapsed time, every deck prints its own with `rusage all`):
 
 | Bench | Runs | Seconds a run | Settings |
 |---|---|---|---|
-| `intervals` | 200 | 30 to 136, median 59 | one open-loop pass, trtol=7 (checked against reltol=1e-4 with bypass on: spread within 1.8 ps^2, width ratio within 0.0012); bypass is now off, which cost about 30% more analysis time on the failing sf_cold sample |
-| `readback` | 25 | 299 to 488, median 377 | trtol=3 (checked on four reads against reltol=1e-4: within 0.25 mV, 0.02 mV between cells; trtol=7 moved them by 1.1 mV) |
-| `macro` | 5 | 770 to 923 | trtol=1, forced by the d_cosim sequencer |
-| `wake` | 5 | 572 to 599 | 25 ps maximum step (halved once at ff_hot: 56 ps against 51 ps, within the 10 ps asked, signoff sim with `--at tmax=12.5p`) |
-| `settle` | 9 | 44 to 56 | trtol=1, a second run of each sample with the dummy phase held |
-| `loop` | 5 | 7 to 14 (signoff sim) | AC; one amplifier and one 32-cell bus for all four loops, 886 MB peak (37 to 55 s and 3.4 GB in the CI run, with four circuits) |
-| `pd` | 1 | 58 | |
+| `intervals` | 200 | 36 to 109, median 58 | one open-loop pass, trtol=7 (checked against reltol=1e-4 with bypass on: spread within 1.8 ps^2, width ratio within 0.0012); bypass off, because it let the operating point stop halfway at sf_cold |
+| `readback` | 25 | 283 to 456, median 376 | trtol=3 (checked on four reads against reltol=1e-4: within 0.25 mV, 0.02 mV between cells; trtol=7 moved them by 1.1 mV) |
+| `macro` | 5 | 934 to 1,062 | trtol=1, forced by the d_cosim sequencer |
+| `wake` | 5 | 618 to 685 | 25 ps maximum step (halved once at ff_hot: 56 ps against 51 ps, within the 10 ps asked, signoff sim with `--at tmax=12.5p`) |
+| `settle` | 9 | 42 to 54 | trtol=1, a second run of each sample with the dummy phase held |
+| `loop` | 5 | 7 to 11 | AC; one amplifier and one 32-cell bus for all four loops, 886 MB peak |
+| `pd` | 1 | 54 | |
+| `logic`, `flow` | 1 each | a few seconds; about 2.5 minutes of wall time | Icarus; the stock OpenROAD flow |
 
 ## Crossing corners
 
