@@ -33,7 +33,7 @@ reason; that list is printed at the end of every CI run.
 | Row or check | Limit | Figure | Run |
 |---|---|---|---|
 | Whole macro, 62.5 MHz sine SNDR | 40 dB at tt, 33 dB at every corner | 46.3 tt, 41.6 ss_cold, 48.0 ff_hot, 52.6 sf_cold, 45.1 fs_hot dB | `macro`, CI run |
-| Active power at tt | 1.5 mW | 1.419 mW, analog while the line runs plus the sequencer, an upper bound from the tt Liberty with every pin switching each period | `macro`, CI run |
+| Active power at tt | 1.5 mW | 1.419 mW: 1.209 analog while the line runs (0.633 while reading) and 0.210 for the sequencer, an upper bound from the tt Liberty with every pin switching each period | `macro`, CI run |
 | Sampling interval spread | 900 ps^2 | mean of 40 mismatch samples: 471 tt, 510 ss_cold, 757 ff_hot, 539 sf_cold, 447 fs_hot ps^2 | `intervals`, CI run |
 | Pulse survival at ss_cold | 0.70 | 0.880 lowest of 40 mismatch samples | `intervals`, CI run |
 | Read-back gain error | 3% | 0.81 tt, 1.09 ss_cold, 0.91 ff_hot, 1.00 sf_cold, 1.00 fs_hot %, worst of five samples (schematic row with wire estimates) | `readback`, CI run |
