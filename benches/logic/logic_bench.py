@@ -12,7 +12,7 @@ from pathlib import Path
 RTL = ["rtl/skavo_seq.sv"]
 NETLIST = "build/synth/skavo_seq.v"
 
-# bench source, the figure it prints, and the define for the netlist run
+# bench source and the figure it prints
 BENCHES = [
     ("benches/logic/seq_tb.sv", "failures"),
     ("benches/logic/reset_tb.sv", "unknown_outputs"),

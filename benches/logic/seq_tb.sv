@@ -203,7 +203,8 @@ module seq_tb;
   int    hits[6];
   string state_names[6] = '{"PARKED", "WAKING", "READY", "STOPPED", "READING", "RESUMING"};
 
-  // a random wait in picoseconds that never ends on a clock edge, where bench and model would race
+  // a random wait, in nanoseconds to the picosecond, that never ends on a clock edge, where bench and
+  // model would race
   task automatic wait_random(input int periods_max);
     real delay;
     delay = $urandom_range(periods_max * 32000, 100) / 1000.0;
