@@ -1,4 +1,4 @@
-* storage array: the drawn row of cells and read bus, with its select drivers
+* storage array: the row of cells and read bus, with its select drivers
 
 .subckt skavo_array tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
 + inp inn vcm amp_reset sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
@@ -26,8 +26,10 @@ xdrivers vdd vss vsw park vctrl vctrlp amp_reset sel1 sel2 sel3 sel4 sel5 sel6 s
 + skavo_drivers
 
 * wire estimates
-* Cells sit in one row at a 25 um pitch with the dummy next to the amplifier, so the read bus,
-* the input lines and vcm run about 830 um. Metal 2 next to neighbours is taken as 0.12 fF/um.
+* The plan puts the cells in one row at a 25 um pitch with the dummy next to the amplifier, so the
+* read bus, the input lines and vcm run about 830 um, with metal 2 next to neighbours taken as
+* 0.12 fF/um. The drawn row (28 um pitch) extracts about 227 fF on each bus input instead, and is not
+* yet simulated in place of these estimates.
 * Each driver channel sits under its own cell, so a select line is short (5 fF).
 cwxp xp vss 100f
 cwxn xn vss 100f
