@@ -39,7 +39,7 @@ Xholdinv run 0 0 vdd vdd hold sky130_fd_sc_hd__inv_2
 .ic v(vctrl)=0
 
 Xdll clk_ref run hold pd vbn vbp tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
-+ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 vctrl vctrlp vdd 0 skavo_dll
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 vctrl vctrlp vdd 0 skavo_dll
 
 * cell stand-ins: tap inverter into 20 fF
 .subckt cellload tap vdd vss
@@ -79,6 +79,8 @@ Xc29 tap29 vdd 0 cellload
 Xc30 tap30 vdd 0 cellload
 Xc31 tap31 vdd 0 cellload
 Xc32 tap32 vdd 0 cellload
+Xc33 tap33 vdd 0 cellload
+Xc34 tap34 vdd 0 cellload
 
 .option trtol=1
 .control

@@ -500,14 +500,13 @@ set cell_tiers {
     {
         {MP1   sky130_fd_pr__pfet_01v8     1    0.15 1 wrb  wr   vsw}
         {MP2   sky130_fd_pr__pfet_01v8     4    0.15 1 bp   wrb  vsw}
-        {MP3   sky130_fd_pr__pfet_01v8     3    0.15 1 tgp  bp   vsw}
+        {MP3   sky130_fd_pr__pfet_01v8     3    0.15 1 tgp  bp   vdd}
         {MP4   sky130_fd_pr__pfet_01v8     8    0.15 2 tgn  tgp  vsw}
         {MN1   sky130_fd_pr__nfet_01v8     0.5  0.15 1 wrb  wr   vss}
         {MN2   sky130_fd_pr__nfet_01v8     2    0.15 1 bp   wrb  vss}
         {MN3   sky130_fd_pr__nfet_01v8     1.5  0.15 1 tgp  bp   vss}
         {MN4   sky130_fd_pr__nfet_01v8     4    0.15 2 tgn  tgp  vss}
         {MCBP  sky130_fd_pr__nfet_01v8     0.42 0.15 1 bp   park vss}
-        {MCTGP sky130_fd_pr__nfet_01v8     0.42 0.15 1 tgp  park vss}
         {MCTGN sky130_fd_pr__nfet_01v8     0.42 0.15 1 tgn  park vss}
     }
 }

@@ -1,6 +1,6 @@
 * storage array: the row of cells and read bus, with its select drivers
 
-.subckt skavo_array tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
+.subckt skavo_array tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34
 + inp inn vcm amp_reset sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32
 + xp xn op on park vctrl vctrlp vdd vss short
 
@@ -16,6 +16,12 @@ xstore vdd vss vsw park tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + read21 read21b read22 read22b read23 read23b read24 read24b read25 read25b read26 read26b read27
 + read27b read28 read28b read29 read29b read30 read30b read31 read31b read32 read32b rst rstb short
 + shortb inp inn vcm xp xn op on skavo_store
+
+* written dummy cells on taps 33 and 34, never read
+* Cells 31 and 32 then have written successors two and three stages on, whose write starts kick the
+* input lines as they do for every other cell.
+xwrite33 tap33 inp inn vcm vss vdd vcm vcm vcm vcm park vsw vdd vss skavo_cell
+xwrite34 tap34 inp inn vcm vss vdd vcm vcm vcm vcm park vsw vdd vss skavo_cell
 
 * drivers, their delays on the write drivers' rail and the line's held control voltages
 xdrivers vdd vss vsw park vctrl vctrlp amp_reset sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 rst rstb short shortb

@@ -1,5 +1,5 @@
-* skavo_line: launch stage, 32 tapped stages and a dummy stage
-.subckt skavo_line in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 vctrl vctrlp vsw vdd vss
+* skavo_line: launch stage, 32 tapped stages, and two dummy stages that write the two dummy cells
+.subckt skavo_line in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 vctrl vctrlp vsw vdd vss
 
 * stages
 Xs0 in tap0 vctrl vctrlp vsw vdd vss skavo_stage
@@ -35,7 +35,11 @@ Xs29 tap28 tap29 vctrl vctrlp vsw vdd vss skavo_stage
 Xs30 tap29 tap30 vctrl vctrlp vsw vdd vss skavo_stage
 Xs31 tap30 tap31 vctrl vctrlp vsw vdd vss skavo_stage
 Xs32 tap31 tap32 vctrl vctrlp vsw vdd vss skavo_stage
-Xdummy tap32 dummy vctrl vctrlp vsw vdd vss skavo_stage
+
+* The dummy stage and one more write two dummy cells, so cells 31 and 32 see their neighbours' write
+* starts on the input lines as every other cell does.
+Xs33 tap32 tap33 vctrl vctrlp vsw vdd vss skavo_stage
+Xs34 tap33 tap34 vctrl vctrlp vsw vdd vss skavo_stage
 
 * dummy write-driver input on tap 0, dummy detector input on taps 1 to 31, all on the switched rail
 XMwd0n wd0_y tap0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -103,11 +107,11 @@ XMdet30p det30_y tap30 vsw vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 a
 XMdet31n det31_y tap31 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMdet31p det31_y tap31 vsw vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* dummy stage sees a tap load of its own
-XMdummyan dummya_y dummy vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMdummyap dummya_y dummy vsw vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdummybn dummyb_y dummy vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMdummybp dummyb_y dummy vsw vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* taps 33 and 34 carry the same detector dummy as taps 1 to 31; tap 34 has no next stage
+XMdet33n det33_y tap33 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdet33p det33_y tap33 vsw vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdet34n det34_y tap34 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdet34p det34_y tap34 vsw vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates
 Cw0 tap0 vss 5f
@@ -143,5 +147,6 @@ Cw29 tap29 vss 5f
 Cw30 tap30 vss 5f
 Cw31 tap31 vss 5f
 Cw32 tap32 vss 5f
-Cwdummy dummy vss 5f
+Cw33 tap33 vss 5f
+Cw34 tap34 vss 5f
 .ends

@@ -44,9 +44,10 @@ C {lab_pin.sym} 420 -400 0 0 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=MP3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -670 0 0 {name=l17 lab=tgp}
 C {lab_pin.sym} 780 -700 0 0 {name=l18 lab=bp}
-C {lab_pin.sym} 820 -730 0 0 {name=l19 lab=vsw}
+C {lab_pin.sym} 820 -730 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 820 -700 0 0 {name=l20 lab=vdd}
 T {bp to tgp to tgn in series, so the gates open after bp falls} 840 -760 0 0 0.2 0.2 {}
+T {On vdd: in power-down bp is clamped low, so tgp is held high and every write pfet stays off.} 840 -790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MN3 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 0 {name=l21 lab=tgp}
 C {lab_pin.sym} 780 -400 0 0 {name=l22 lab=bp}
@@ -219,11 +220,6 @@ C {lab_pin.sym} 2820 -830 0 0 {name=lc0a lab=bp}
 C {lab_pin.sym} 2780 -800 0 0 {name=lc0b lab=park}
 C {lab_pin.sym} 2820 -770 0 0 {name=lc0c lab=vss}
 C {lab_pin.sym} 2820 -800 0 0 {name=lc0d lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -500 0 0 {name=MCTGP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 -530 0 0 {name=lc1a lab=tgp}
-C {lab_pin.sym} 2780 -500 0 0 {name=lc1b lab=park}
-C {lab_pin.sym} 2820 -470 0 0 {name=lc1c lab=vss}
-C {lab_pin.sym} 2820 -500 0 0 {name=lc1d lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -200 0 0 {name=MCTGN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -230 0 0 {name=lc2a lab=tgn}
 C {lab_pin.sym} 2780 -200 0 0 {name=lc2b lab=park}
