@@ -79,3 +79,11 @@ Overrange
 With the input plates tied to ``vcm`` while a cell holds, its bottom plate sits at 2 vcm minus the
 input. An input above 1.2 V single-ended, far outside full scale, takes that plate below ground, where
 the bottom-plate switch's junction clamps it and the sample is lost.
+
+Power-down
+----------
+
+In power-down every switch between two pins is off, so ``inp``, ``inn`` and ``vcm`` may stay driven
+anywhere in the input range. The outputs float on their loads. A SAR that holds its DAC plates at
+opposite levels while Skavo is powered down sees about 1.4 uA between ``outp`` and ``outn`` at ff_hot
+(0.5 V apart), so it should release or short its plates in power-down.

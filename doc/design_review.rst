@@ -146,8 +146,9 @@ doc/datasheet.rst.
        is clamped low by ``park`` (the detector's tap inverter outputs, each cell's bottom-plate and
        write-gate drives, the drivers' three delayed signals) or ends in a NOR with ``park`` (the
        launcher's end-of-pulse gate). Every pfet well stays on ``vdd``.
-     - ``pd`` at ff_hot in the CI run: 0.32 uA analog, 1.00 uA with the logic, the rails at 0.23 and
-       0.07 V.
+     - ``pd`` at ff_hot drives ``inp`` and ``inn`` at 0.85 and 0.35 V and counts the current of
+       every pin (``vdd``, ``inp``, ``inn``, ``vcm``, ``iref``, ``outp``, ``outn``) by magnitude:
+       0.32 uA analog, 1.00 uA with the logic, the rails at 0.23 and 0.45 V (signoff sim, nominal).
    * - D3
      - ``trigger``, ``pd`` and ``rst_n`` reached several flip-flops at once, so an edge not timed to
        ``clk_ref`` could split the state.
@@ -205,3 +206,19 @@ doc/datasheet.rst.
      - Minor
      - Budget corrected.
      - ``macro`` prints the supply power while running and while reading.
+   * - E1
+     - In power-down each cell's clamp pulled ``tgp`` low, which turned the write gate's pfet on, while
+       the hold tie held the input plates at ``vcm``. With ``inp`` at 0.85 V and ``inn`` at 0.35 V at
+       ff_hot the macro drew 395 uA into ``inp``, 24 uA out of ``inn`` and 371 uA out of ``vcm``
+       (``pd`` as it is now, run on the cell before the fix, signoff sim, nominal).
+     - Serious
+     - The ``tgp`` stage runs from the always-on ``vdd``, and its clamp is gone. In power-down
+       ``bp`` is clamped low, so ``tgp`` is driven high and ``tgn`` low, and both write gates of every
+       cell are off. The read switches, the bottom-plate switches, the bus tie and the output short
+       are off too.
+     - ``pd`` at ff_hot with opposite full-scale inputs, every pin counted: 6 pA into ``inp``,
+       42 pA out of ``inn``, 1.2 nA at ``vcm`` (signoff sim, nominal). With the outputs held at 0.85
+       and 0.35 V instead of floating on their loads, 1.37 uA flows from ``outp`` to ``outn``. The path was
+       not traced; the off output short (a 20 um lvt device) is the widest device between them. The
+       datasheet asks the SAR not to hold its plates apart in power-down.
+
