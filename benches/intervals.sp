@@ -9,19 +9,29 @@ intervals: sampling intervals of the line on a held vctrl, one open-loop pulse
 .include spice/skavo_line.spice
 .param vdd=1.8
 
-* settings for checks with --at: start value, line-sum tolerance and step limit
+* start value and delay gain at each corner's lock, told apart by the n+ junction capacitance (fs,
+* ss, tt, ff, sf from the largest down), from nominal runs of this bench
+.param cj={sw_nsd_pw_cj}
+.param vlock={cj > 1.6e-3 ? 1.0614 : (cj > 1.45e-3 ? 1.0930 : (cj > 1.2e-3 ? 1.0269 : (cj > 1.08e-3 ? 1.0221 : 1.0084)))}
+.param kdelay={cj > 1.6e-3 ? -76e-9 : (cj > 1.45e-3 ? -100e-9 : (cj > 1.2e-3 ? -122e-9 : (cj > 1.08e-3 ? -103e-9 : -86e-9)))}
+
+* settings for checks with --at: start value, line-sum tolerance, step limit and solver tolerances
+* (reltol=0 keeps the configuration's)
 .param vstart=0
 .param sum_tol=0.3n
-.param tmax=25p
+.param tmax=33.33p
+.param reltol=0
+.param trtol=7
+.param bypass=1
 .csparam supply={vdd}
+.csparam vlock={vlock}
+.csparam kdelay={kdelay}
 .csparam vstart={vstart}
 .csparam sum_tol={sum_tol}
 .csparam tmax={tmax}
-
-* Only edge times are measured, so trtol=7 is fine. The step limit is what sets the accuracy: the
-* bottom-plate gate falls in about 100 ps, and meas interpolates linearly between points. Bypass stays
-* off because it let the operating point stop with every node near vdd/2, buffers included (sf_cold).
-.option trtol=7
+.csparam reltol={reltol}
+.csparam trtol={trtol}
+.csparam bypass={bypass}
 
 vdd vdd 0 {vdd}
 vctrl vctrl 0 1
@@ -46,7 +56,7 @@ Xbrun runsrc 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 Xbhold holdsrc 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 
 Xlauncher clk_ref run pd vctrl vctrlp launch vsw vdd 0 skavo_launcher
-Xline launch tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 vctrl vctrlp vsw vdd 0 skavo_line
+Xline launch tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 vctrl vctrlp vsw vdd 0 skavo_line
 
 * detector in reset, kept for its input load on taps 0 and 32
 Xpfd tap0 tap32 hold vctrl vctrlp pd up upb dn dnb vsw vdd 0 skavo_pfd
@@ -90,57 +100,55 @@ Xc29 tap29 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
 Xc30 tap30 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
 Xc31 tap31 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
 Xc32 tap32 inp inn vcm 0 vdd bus bus bus bus pd vswa vdd 0 skavo_cell
+Xc33 tap33 inp inn vcm 0 vdd vcm vcm vcm vcm pd vswa vdd 0 skavo_cell
+Xc34 tap34 inp inn vcm 0 vdd vcm vcm vcm vcm pd vswa vdd 0 skavo_cell
 
+.tran 5p 39n 0 {tmax}
 .control
 set num_threads=1
-save v(tap0) v(tap1) v(tap16) v(tap32) v(xc1.bp) v(xc2.bp) v(xc3.bp) v(xc4.bp) v(xc5.bp) v(xc6.bp) v(xc7.bp) v(xc8.bp) v(xc9.bp) v(xc10.bp) v(xc11.bp) v(xc12.bp) v(xc13.bp) v(xc14.bp) v(xc15.bp) v(xc16.bp) v(xc17.bp) v(xc18.bp) v(xc19.bp) v(xc20.bp) v(xc21.bp) v(xc22.bp) v(xc23.bp) v(xc24.bp) v(xc25.bp) v(xc26.bp) v(xc27.bp) v(xc28.bp) v(xc29.bp) v(xc30.bp) v(xc31.bp) v(xc32.bp)
+save v(tap0) v(tap1) v(tap16) v(tap32) v(xlauncher.fire) v(xc1.bp) v(xc2.bp) v(xc3.bp) v(xc4.bp) v(xc5.bp) v(xc6.bp) v(xc7.bp) v(xc8.bp) v(xc9.bp) v(xc10.bp) v(xc11.bp) v(xc12.bp) v(xc13.bp) v(xc14.bp) v(xc15.bp) v(xc16.bp) v(xc17.bp) v(xc18.bp) v(xc19.bp) v(xc20.bp) v(xc21.bp) v(xc22.bp) v(xc23.bp) v(xc24.bp) v(xc25.bp) v(xc26.bp) v(xc27.bp) v(xc28.bp) v(xc29.bp) v(xc30.bp) v(xc31.bp) v(xc32.bp)
 
-* starting vctrl and delay gain, from nominal runs at each corner
-* The deck knows the supply and the temperature but not the process. ss_cold (lock 1.093 V) and
-* sf_cold (1.008 V) share 1.62 V and -20 C, so they start halfway with a coarse search pass, and the
-* step from there takes the chord slope towards the corner on the side that the line sum shows
-* (-100 ns/V towards ss_cold, -86 ns/V towards sf_cold). --at vstart=V starts a fine pass at V instead.
-let tnow = 27
-if $?temp
-  let tnow = $temp
+* Only edge times are measured, so bypass and trtol=7 are allowed. The step limit sets the accuracy,
+* because every point sits on its grid (a thirtieth of the 1 ns interval). Against reltol=1e-4 with a
+* 5 ps step, a 40 ps grid moved the spread of tt samples by up to 8 ps^2 and a 50 ps grid put the
+* nominal intervals 1.3 ps rms off.
+option trtol=$&trtol
+if reltol > 0
+  option reltol=$&reltol
 end
-let vnow = 1.0265
-let kd = -122n
-let search = 0
-if supply > 1.9
-  let vnow = 1.022
-  let kd = -103n
-end
-if supply < 1.7
-  let vnow = 1.060
-  let kd = -76n
-  if tnow < 0
-    let vnow = 1.05
-    let search = 1
-  end
-end
-if vstart > 0
-  let vnow = vstart
-  let search = 0
-end
+
+* Bypass let the operating point stop with every node near vdd/2 in some sf_cold and ss_cold samples,
+* so each pass solves it without bypass, pauses at the clock's first edge and resumes with bypass.
+* Options changed in a pause reach the run only on the deck's own .tran line, started by run.
+stop when time = 0.2n
 
 * open-loop passes
-* A fine pass whose line sum is within sum_tol of 32 ns is scaled to 32 ns. Otherwise one Newton step
-* on the delay gain sets the second and last pass, which must then be within sum_tol, or the figures
-* fail. The scaled spread of a tt sample moved by 1.1% to 2% for each 1% of line sum, so 0.3 ns keeps
-* the scaling within about 2%. The search pass uses a 100 ps step, which finds the line sum within
-* 0.05 ns but puts the sampling instants up to 15 ps off.
+* A pass whose line sum is within sum_tol of 32 ns is scaled to 32 ns. Otherwise one Newton step on
+* the corner's delay gain sets the second and last pass, which must then be within sum_tol, or the
+* figures fail. The scaled spread of a tt sample moved by 1.1% to 2% for each 1% of line sum, so
+* 0.3 ns keeps the scaling within about 2%. A pass ends at 39 ns, about 0.5 ns after the last cell's
+* gate falls at the slowest corner.
 let vh = supply/2
+let vnow = vlock
+if vstart > 0
+  let vnow = vstart
+end
 let pass = 0
 let vused = vector(2)
 let sums = vector(2)
-let fine = 1 - search
+let bad = 0
 while pass < 2
   alter vctrl dc = $&vnow
-  if fine > 0
-    tran 5p 40n 0 $&tmax
-  else
-    tran 5p 46n 0 100p
+  option bypass=0
+  run
+  option bypass=$&bypass
+  resume
+  foreach node tap0 tap16 tap32 xlauncher.fire xc1.bp xc32.bp
+    let v0 = v({$node})[0]
+    if v0 > 0.1*supply & v0 < 0.9*supply
+      echo "operating point of $node off the rails: $&v0"
+      let bad = bad + 1
+    end
   end
   let t0 = -1
   let t16 = -1
@@ -156,18 +164,11 @@ while pass < 2
   let vused[pass] = vnow
   let sums[pass] = sum
   let sum_ns = sum*1e9
-  echo "pass $&pass fine $&fine vctrl $&vnow sum_ns $&sum_ns"
-  if pass > 0 | (fine > 0 & t32 > 0 & abs(sum - 32n) < sum_tol)
+  echo "pass $&pass vctrl $&vnow sum_ns $&sum_ns"
+  if pass > 0 | (t0 > 0 & t32 > 0 & abs(sum - 32n) < sum_tol)
     break
   end
-  if search > 0
-    let kd = -86n
-    if sum > 32n
-      let kd = -100n
-    end
-  end
-  let vnow = vnow - (sum - 32n)/kd
-  let fine = 1
+  let vnow = vnow - (sum - 32n)/kdelay
   let pass = pass + 1
 end
 let passes = pass + 1
@@ -175,30 +176,74 @@ let kd_ns_per_v = 0
 if pass > 0
   let kd_ns_per_v = (sums[1] - sums[0])/(vused[1] - vused[0])*1e9
 end
+
+
+* edge times
+* meas interpolates linearly between points 33 ps apart, so each crossing is refined on the cubic
+* through the two points either side of meas's estimate. The cell gates and taps 0, 16, 32 and 1 fall
+* first, then taps 1 and 32 rise.
+let edges = vector(38)
+let n = 0
+set edge = fall
+let dir = 1
+foreach node xc1.bp xc2.bp xc3.bp xc4.bp xc5.bp xc6.bp xc7.bp xc8.bp xc9.bp xc10.bp xc11.bp xc12.bp xc13.bp xc14.bp xc15.bp xc16.bp xc17.bp xc18.bp xc19.bp xc20.bp xc21.bp xc22.bp xc23.bp xc24.bp xc25.bp xc26.bp xc27.bp xc28.bp xc29.bp xc30.bp xc31.bp xc32.bp tap0 tap16 tap32 tap1 tap1 tap32
+  if n = 36
+    set edge = rise
+    let dir = -1
+  end
+  let tl = -1
+  meas tran tl when v({$node})=$&vh $edge=1
+  let tc = tl
+  let i = floor(mean(time lt tl)*length(time) - 0.5)
+  if tl > 0 & i > 0 & i < length(time) - 2
+    let y = dir*(v({$node}) - vh)
+    let ta = time[i-1]
+    let tb = time[i]
+    let tcc = time[i+1]
+    let td = time[i+2]
+    let ya = y[i-1]
+    let yb = y[i]
+    let yc = y[i+1]
+    let yd = y[i+2]
+    let lo = tb
+    let hi = tcc
+    let k = 0
+    while k < 20
+      let t = (lo + hi)/2
+      let p = ya*(t-tb)*(t-tcc)*(t-td)/((ta-tb)*(ta-tcc)*(ta-td)) + yb*(t-ta)*(t-tcc)*(t-td)/((tb-ta)*(tb-tcc)*(tb-td)) + yc*(t-ta)*(t-tb)*(t-td)/((tcc-ta)*(tcc-tb)*(tcc-td)) + yd*(t-ta)*(t-tb)*(t-tcc)/((td-ta)*(td-tb)*(td-tcc))
+      if p > 0
+        let lo = t
+      else
+        let hi = t
+      end
+      let k = k + 1
+    end
+    let tc = (lo + hi)/2
+  else
+    let bad = bad + 1
+  end
+  let edges[n] = tc
+  let n = n + 1
+end
+
+* sampling instants at each cell's bottom-plate switch gate, scaled to the 32 ns line sum; the 32nd
+* interval closes the window on the next pulse's first cell
+let sum = edges[34] - edges[32]
 let line_sum_ns = sum*1e9
+if abs(sum - 32n) > sum_tol
+  let bad = bad + 1
+end
 echo "vctrl_v = $&vnow"
 echo "line_sum_ns = $&line_sum_ns"
 echo "passes = $&passes"
 echo "kd_ns_per_v = $&kd_ns_per_v"
-rusage all
-
-* sampling instants at each cell's bottom-plate switch gate
-let bad = 0
-if t0 < 0 | t32 < 0 | abs(sum - 32n) > sum_tol
-  let bad = 1
-end
 let inst = vector(33)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
-  let tb = -1
-  meas tran tb when v(xc{$k}.bp)=$&vh fall=1
-  if tb < 0
-    let bad = bad + 1
-  end
-  let inst[$k - 1] = tb
+let k = 0
+while k < 32
+  let inst[k] = edges[k]
+  let k = k + 1
 end
-
-* intervals scaled to the 32 ns line sum; the 32nd closes the window on the next pulse's first cell
-let inst[32] = inst[0] + sum
+let inst[32] = edges[0] + sum
 let scale = 32n/sum
 let ivals = (inst[1,32] - inst[0,31])*scale*1e12
 let mean_ps = mean(ivals)
@@ -212,21 +257,18 @@ echo "spread_ms_ps2 = $&spread"
 echo "interval_max_ps = $&imax"
 echo "interval_min_ps = $&imin"
 
-* pulse widths at the first and last taps
-let r1 = -1
-let f1 = -1
-let r32 = -1
-let f32 = -1
-meas tran r1 when v(tap1)=$&vh rise=1
-meas tran f1 when v(tap1)=$&vh fall=1
-meas tran r32 when v(tap32)=$&vh rise=1
-meas tran f32 when v(tap32)=$&vh fall=1
-let ratio = (f32 - r32)/(f1 - r1)
-let w1 = (f1 - r1)*1e9
-if r1 < 0 | f1 < 0 | r32 < 0 | f32 < 0 | bad > 0
+* write-pulse widths at the first and last taps
+let w1 = (edges[35] - edges[36])*1e9
+let w32 = (edges[34] - edges[37])*1e9
+let ratio = w32/w1
+if bad > 0
   let ratio = 0
+  let w1 = 0
+  let w32 = 0
 end
 echo "width_ratio = $&ratio"
 echo "width_tap1_ns = $&w1"
+echo "width_tap32_ns = $&w32"
+rusage all
 .endc
 .end

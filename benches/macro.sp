@@ -20,8 +20,11 @@
 * The sequencer leaves reset at once with a short wake count and vctrl starts at the corner's lock,
 * so the loop only trims it before the capture. The deck tells the process corners apart by the
 * kit's n+ junction capacitance, the one process parameter that differs at all five.
+* The trigger is already high when ready rises (69 ns) and stays high, so the sequencer stops the
+* line at the next edge: the line launches at the reference edges from 5 to 101 ns, and the array
+* holds the pulse launched at 101 ns.
 .param fin=62.5e6 amp=0.25
-.param trig_at=140n hold_from=300n
+.param trig_at=20n hold_from=172n
 .param cj={sw_nsd_pw_cj}
 .param vlock={cj > 1.6e-3 ? 1.0605 : (cj > 1.45e-3 ? 1.092 : (cj > 1.2e-3 ? 1.0266 : (cj > 1.08e-3 ? 1.0225 : 1.007)))}
 
@@ -46,7 +49,7 @@ rref vdd iref 1meg
 vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 15.9n 32n)
 vrst rstsrc 0 {vdd}
 vpd pdsrc 0 0
-vtrig trigsrc 0 pwl(0 0 {trig_at} 0 {trig_at+100p} {vdd} {trig_at+40n} {vdd} {trig_at+40.1n} 0)
+vtrig trigsrc 0 pwl(0 0 {trig_at} 0 {trig_at+100p} {vdd})
 xbclk clksrc 0 0 vbench vbench clk_ref sky130_fd_sc_hd__buf_2
 xbrst rstsrc 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
 xbpd pdsrc 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
@@ -70,7 +73,8 @@ xlvalid valid 0 0 vbench vbench valid_l sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(valid) v(ready) i(vdd) v(xskavo.xcore.tap32) v(xskavo.xcore.vctrl)
-tran 1n 4.4u 0 4n
+* The run ends 2 ns after the SAR's last sample, as the line resumes.
+tran 1n 4232n 0 4n
 rusage all
 let vh = v(vdd)[0]/2
 let outd = v(outp) - v(outn)
@@ -83,12 +87,12 @@ while k <= 32
   let k = k + 1
 end
 
-* supply power while running (locked, writing every period) and while reading out
+* supply power while running (two periods from ready, writing every period) and while reading out
 meas tran tready when v(ready)=$&vh rise=1
 meas tran tread when v(valid)=$&vh rise=1
 meas tran tlast when v(valid)=$&vh fall=32
-let run_from = tready - 256n
-meas tran irun avg i(vdd) from=$&run_from to=$&tready
+let run_to = tready + 64n
+meas tran irun avg i(vdd) from=$&tready to=$&run_to
 meas tran iread avg i(vdd) from=$&tread to=$&tlast
 let prun = -irun*v(vdd)[0]*1e3
 let pread = -iread*v(vdd)[0]*1e3

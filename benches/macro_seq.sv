@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module macro_seq #(
-  parameter int WAKE_PERIODS = 4
+  parameter int WAKE_PERIODS = 2
 ) (
   input  logic        clk_ref,
   input  logic        rst_n,

@@ -33,7 +33,7 @@ Xbrun runsrc 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 Xbhold holdsrc 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 
 Xdll clk_ref run hold pd vbn vbp tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
-+ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 vctrl vctrlp vdd 0 skavo_dll
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 vctrl vctrlp vdd 0 skavo_dll
 
 * cell stand-ins: tap inverter into 20 fF
 .subckt cellload tap vdd vss
@@ -73,13 +73,19 @@ Xc29 tap29 vdd 0 cellload
 Xc30 tap30 vdd 0 cellload
 Xc31 tap31 vdd 0 cellload
 Xc32 tap32 vdd 0 cellload
+Xc33 tap33 vdd 0 cellload
+Xc34 tap34 vdd 0 cellload
 
+* The loop capacitor holds charge, so bypass stays off. Tried with trtol=7, it moved the figure from
+* 5 to 66 ps at tt and from 49 to 237 ps at ff_hot.
 .option trtol=1
 .control
 set num_threads=1
 save vdd xdll.tap0 tap32 vctrl xdll.vsw xdll.launch
 * The step limit keeps the edge times steady. At the default step the error wandered by about 40 ps
-* rms from period to period at tt; at 25 ps it was the same in every period.
+* rms from period to period at tt; at 25 ps it was the same in every period. ngspice takes the step
+* limit from the analysis line and keeps it through a stop and resume, so it holds for the whole run,
+* and 32 ps already moved the figure by 5 ps at tt and 10 ps at ff_hot.
 tran 1n 2.12u 0 $&tmax
 let vh = v(vdd)[0]/2
 let release = 20n
@@ -91,13 +97,51 @@ let nmax = 62
 let err = vector(nmax)
 let tref = vector(nmax)
 let count = 0
+* meas interpolates linearly and keeps about 1 ps at 2 us, so each crossing is refined on the cubic
+* through the two points on either side of its estimate.
 let n = 1
+let edge = vector(2)
+let y32 = v(tap32) - vh
+let y0 = v(xdll.tap0) - vh
 while n <= nmax
   meas tran t32 when v(tap32)=$&vh fall=$&n td=60n
   let m = n + 1
   meas tran t0 when v(xdll.tap0)=$&vh fall=$&m td=60n
-  let err[count] = (t32 - t0)*1e12
-  let tref[count] = t0
+  let edge[0] = t32
+  let edge[1] = t0
+  let j = 0
+  while j < 2
+    let y = y32
+    if j > 0
+      let y = y0
+    end
+    let i = floor(mean(time lt edge[j])*length(time) - 0.5)
+    let ta = time[i-1]
+    let tb = time[i]
+    let tc = time[i+1]
+    let td = time[i+2]
+    let ya = y[i-1]
+    let yb = y[i]
+    let yc = y[i+1]
+    let yd = y[i+2]
+    let lo = tb
+    let hi = tc
+    let k = 0
+    while k < 20
+      let t = (lo + hi)/2
+      let p = ya*(t-tb)*(t-tc)*(t-td)/((ta-tb)*(ta-tc)*(ta-td)) + yb*(t-ta)*(t-tc)*(t-td)/((tb-ta)*(tb-tc)*(tb-td)) + yc*(t-ta)*(t-tb)*(t-td)/((tc-ta)*(tc-tb)*(tc-td)) + yd*(t-ta)*(t-tb)*(t-tc)/((td-ta)*(td-tb)*(td-tc))
+      if p > 0
+        let lo = t
+      else
+        let hi = t
+      end
+      let k = k + 1
+    end
+    let edge[j] = (lo + hi)/2
+    let j = j + 1
+  end
+  let err[count] = (edge[0] - edge[1])*1e12
+  let tref[count] = edge[1]
   let count = count + 1
   let n = n + 1
 end

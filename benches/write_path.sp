@@ -1,12 +1,52 @@
-* write path on-resistance and time constant of one cell
+* write path on-resistance and time constant of one cell, and the write leads at the line's widths
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/skavo_cell.spice
+.include build/xschem/skavo_stage.spice
+.include build/xschem/skavo_replica.spice
 
 .param vin=0.6
 
 vdd vdd 0 {vdd}
-vtrack track 0 {vdd}
-xbuf track 0 0 vdd vdd wr sky130_fd_sc_hd__buf_2
+
+* corners, told apart by the kit's n+ junction capacitance as in the read-back bench
+.param cj={sw_nsd_pw_cj}
+.param corner={cj > 1.6e-3 ? 5 : (cj > 1.45e-3 ? 2 : (cj > 1.2e-3 ? 1 : (cj > 1.08e-3 ? 3 : 4)))}
+.param vlock={corner == 1 ? 1.0266 : (corner == 2 ? 1.092 : (corner == 3 ? 1.0225 : (corner == 4 ? 1.007 : 1.0605)))}
+
+* write widths at the first stage and the narrowest last stage, the read-back bench's placeholders
+.param width_first_tt=3.00n      width_last_tt=2.41n
+.param width_first_ss_cold=3.00n width_last_ss_cold=2.60n
+.param width_first_ff_hot=3.00n  width_last_ff_hot=2.45n
+.param width_first_sf_cold=3.00n width_last_sf_cold=2.55n
+.param width_first_fs_hot=3.00n  width_last_fs_hot=2.45n
+.param width_first={corner == 1 ? width_first_tt : (corner == 2 ? width_first_ss_cold : (corner == 3 ? width_first_ff_hot : (corner == 4 ? width_first_sf_cold : width_first_fs_hot)))}
+.param width_last={corner == 1 ? width_last_tt : (corner == 2 ? width_last_ss_cold : (corner == 3 ? width_last_ff_hot : (corner == 4 ? width_last_sf_cold : width_last_fs_hot)))}
+.csparam supply={vdd} width_first={width_first} width_last={width_last}
+
+* the tap from two line stages at lock, loaded as in the line: the cell, a detector dummy, 5 fF of
+* wire and the next stage
+* The source starts high, so the AC runs see a tracking cell; the transient then holds, writes one
+* pulse at the narrowest width and samples.
+vvctrl vctrl 0 {vlock}
+xreplica vctrl 0 vctrlp vdd vdd 0 skavo_replica
+clinep vctrlp 0 5p
+vtrack track 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 5n 0 5.1n {vdd} {5n+width_last} {vdd} {5.1n+width_last} 0)
+xbuf track 0 0 vdd vdd drive sky130_fd_sc_hd__buf_2
+xs0 drive t0 vctrl vctrlp vdd vdd 0 skavo_stage
+xs1 t0 wr vctrl vctrlp vdd vdd 0 skavo_stage
+xs2 wr t2 vctrl vctrlp vdd vdd 0 skavo_stage
+.subckt tapload t vdd vss
+xn1 o1 t vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp1 o1 t vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 o2 t vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp2 o2 t vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw t vss 5f
+.ends
+xl0 t0 vdd 0 tapload
+xl2 t2 vdd 0 tapload
+xdetn det wr 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdetp det wr vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwr wr 0 5f
 
 * inputs through 50 ohm
 vsp sp 0 dc {vin} ac 1
@@ -52,5 +92,35 @@ while k < 11
   let k = k + 1
 end
 echo "tau_worst_ns = $&worst"
+
+* write leads
+* A write starts when tgn rises through half the supply. tgp falls one gate earlier, but its pfet
+* carries little of a low input (at 0.35 V it is below threshold). The cell samples when bp falls
+* through half the supply. Tap k+2 rises 2 ns minus its width after tap k falls, tap k+3 3 ns minus
+* its width after.
+alterparam vin = 0.85
+reset
+save v(wr) v(xc.tgn) v(xc.bp)
+tran 2p 12n 0 5p
+let vh = supply/2
+meas tran wr_rise when v(wr)=$&vh rise=1 td=4n
+meas tran tgn_rise when v(xc.tgn)=$&vh rise=1 td=4n
+meas tran wr_fall when v(wr)=$&vh fall=1 td=4n
+meas tran bp_fall when v(xc.bp)=$&vh fall=1 td=4n
+let open_ns = (tgn_rise - wr_rise)*1e9
+let sample_ns = (bp_fall - wr_fall)*1e9
+let lead_k2 = (width_last - 2e-9 + bp_fall - wr_fall - tgn_rise + wr_rise)*1e9
+let lead_k3 = (3e-9 - width_first + tgn_rise - wr_rise - bp_fall + wr_fall)*1e12
+let lead_k2_tau = lead_k2/const.worst
+let first_ns = width_first*1e9
+let last_ns = width_last*1e9
+echo "write_width_first_ns = $&first_ns"
+echo "write_width_last_ns = $&last_ns"
+echo "tgn_delay_ns = $&open_ns"
+echo "bp_delay_ns = $&sample_ns"
+echo "lead_k2_ns = $&lead_k2"
+echo "lead_k2_tau = $&lead_k2_tau"
+echo "lead_k3_ps = $&lead_k3"
+rusage all
 .endc
 .end

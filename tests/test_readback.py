@@ -46,6 +46,28 @@ def test_worst_offset_either_sign(first, second):
     assert readback.figures(np.ones(32), offset)["offset_mv"] == pytest.approx(6.0)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ramp_along_the_row(sign):
+    gain = 0.98 + sign * 0.0004 * np.arange(32)
+    shape = readback.row_shape(gain)
+    assert shape["gain_ramp_pct"] == pytest.approx(sign * 0.0124 / np.mean(gain) * 100)
+    assert shape["gain_end_pct"] == pytest.approx(sign * 0.0004 * 16 / np.mean(gain) * 100)
+
+
+@pytest.mark.parametrize("last,other", [(0.99, 0.96), (0.96, 0.99)])
+def test_odd_last_cells(last, other):
+    gain = np.full(32, other)
+    gain[30:] = last
+    shape = readback.row_shape(gain)
+    assert shape["gain_end_pct"] == pytest.approx((last - other) / np.mean(gain) * 100)
+    assert abs(shape["gain_ramp_pct"]) < abs(shape["gain_end_pct"])
+
+
+def test_short_row_fails():
+    with pytest.raises(ValueError):
+        readback.row_shape([1.0, 1.0])
+
+
 def run_log(tmp_path, text):
     log = tmp_path / "run.log"
     log.write_text(text)
@@ -61,6 +83,21 @@ def test_log_round_trip(tmp_path):
     assert result.returncode == 0
     assert "gain_error_pct = 2.0000" in result.stdout
     assert "offset_mv = 1.0000" in result.stdout
+
+
+def test_gain_by_cell(tmp_path):
+    gain = 0.97 + 0.0005 * np.arange(32)
+    gain[31] = 0.99
+    read_a, read_b = reads(gain, np.zeros(32))
+    text = "".join("read_a = %.9g\nread_b = %.9g\ninput_a = %.9g\ninput_b = %.9g\n" % (a, b, x, -x)
+                   for a, b, x in zip(read_a, read_b, LEVELS_A))
+    result = run_log(tmp_path, text)
+    assert result.returncode == 0
+    assert "gain_cell_1 = 0.97000" in result.stdout
+    assert "gain_cell_2 = 0.97050" in result.stdout
+    assert "gain_cell_31 = 0.98500" in result.stdout
+    assert "gain_cell_32 = 0.99000" in result.stdout
+    assert "gain_end_pct = " in result.stdout
 
 
 def test_missing_cell_fails(tmp_path):

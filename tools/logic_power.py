@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Upper bound on a synthesised netlist's supply power from a Liberty file, at a given clock.
+"""Supply power of a synthesised netlist from a Liberty file, at a given clock: an upper bound with
+every pin switching every period, and with an activity file, the power at each state's toggle rates.
 
-Each clock pin takes one rising and one falling edge a period, and every other pin is taken to
-switch once a period. An output's energy is read from its table at the net's own load (the input
-pins it drives, plus a wire and port allowance) and at the worst input slew of the table, and
-includes the charge of that load. No net of the sequencer switches more often, so this bounds the
-power at any activity. Leakage is added on top.
+In the bound each clock pin takes one rising and one falling edge a period, and every other pin one
+edge. An output's energy is read from its table at the net's own load (the input pins it drives, plus
+a wire and port allowance) and at the worst input slew of the table, and includes the charge of that
+load. No net of the sequencer switches more often, so the bound holds at any activity. With toggle
+rates, each pin's bound term is scaled by its net's toggles a period over the bound's (two for a
+clock pin, one for the rest). Leakage is added on top.
 """
 import argparse
 import json
@@ -84,17 +86,24 @@ class Cell:
             elif direction and direction.group(1) == "output":
                 self.outputs[name] = tables
 
-    def energy(self, loads):
-        """Energy of one period: clock pins both edges, every other pin one edge."""
-        total = 0.0
+    def terms(self, loads):
+        """(pin, energy of one period in the bound, edges a period in the bound) of every pin."""
+        terms = []
         for name, (_, (rises, falls)) in self.inputs.items():
             rise = max((_energy(b, 0) for b in rises), default=0.0)
             fall = max((_energy(b, 0) for b in falls), default=0.0)
-            total += rise + fall if name in self.clocks else max(rise, fall)
+            if name in self.clocks:
+                terms.append((name, rise + fall, 2))
+            else:
+                terms.append((name, max(rise, fall), 1))
         for name, (rises, falls) in self.outputs.items():
             load = loads.get(name, 0.0)
-            total += max((_energy(b, load) for b in rises + falls), default=0.0)
-        return total
+            terms.append((name, max((_energy(b, load) for b in rises + falls), default=0.0), 1))
+        return terms
+
+    def energy(self, loads):
+        """Energy of one period: clock pins both edges, every other pin one edge."""
+        return sum(energy for _, energy, _ in self.terms(loads))
 
 
 def liberty_cells(path, wanted):
@@ -121,12 +130,26 @@ def liberty_cells(path, wanted):
     return cells, float(voltage.group(1)), farad, POWER_UNITS[leak_unit.group(1)]
 
 
-def power_bound(netlist, top, liberty, clock_hz, wire=2e-15, port=5e-15):
-    """Supply power bound in watts; `wire` is added per driven pin, `port` per output port bit."""
+def _module(netlist, top):
     module = json.load(open(netlist))["modules"][top]
-    instances = module["cells"]
-    if not instances:
+    if not module["cells"]:
         raise ValueError("%s: module %s has no cells" % (netlist, top))
+    return module
+
+
+def netlist_bits(netlist, top):
+    """Every net bit that a cell pin or a port of the module uses."""
+    module = _module(netlist, top)
+    bits = {b for cell in module["cells"].values() for pin in cell["connections"].values() for b in pin}
+    bits.update(b for port in module["ports"].values() for b in port["bits"])
+    return {b for b in bits if isinstance(b, int)}
+
+
+def logic_power(netlist, top, liberty, clock_hz, rates=None, wire=2e-15, port=5e-15):
+    """Supply power in watts: the bound, or at `rates` (net bit -> toggles a period) when given.
+    `wire` is added per driven pin, `port` per output port bit."""
+    module = _module(netlist, top)
+    instances = module["cells"]
     cells, _, farad, watt = liberty_cells(liberty, {cell["type"] for cell in instances.values()})
 
     load = {}
@@ -144,10 +167,50 @@ def power_bound(netlist, top, liberty, clock_hz, wire=2e-15, port=5e-15):
     power = 0.0
     for cell in instances.values():
         library = cells[cell["type"]]
+        connections = cell["connections"]
         loads = {pin: sum(load.get(bit, 0.0) for bit in bits)
-                 for pin, bits in cell["connections"].items() if pin in library.outputs}
-        power += library.energy(loads) * farad * clock_hz + library.leakage * watt
+                 for pin, bits in connections.items() if pin in library.outputs}
+        for pin, energy, edges in library.terms(loads):
+            if rates is None:
+                scale = 1.0
+            else:
+                # a pin tied to a constant never switches
+                bits = connections.get(pin, [])
+                scale = max((rates[b] for b in bits if isinstance(b, int)), default=0.0) / edges
+            power += energy * scale * farad * clock_hz
+        power += library.leakage * watt
     return power
+
+
+def power_bound(netlist, top, liberty, clock_hz, wire=2e-15, port=5e-15):
+    """Supply power bound in watts; `wire` is added per driven pin, `port` per output port bit."""
+    return logic_power(netlist, top, liberty, clock_hz, None, wire, port)
+
+
+def read_activity(path, bits):
+    """State -> (net bit -> toggles a period) from an activity file, which must cover exactly `bits`."""
+    with open(path) as source:
+        activity = json.load(source)
+    states = activity.get("states") if isinstance(activity, dict) else None
+    if not isinstance(states, dict) or not states:
+        raise ValueError("%s: no states" % path)
+    rates = {}
+    for state, record in states.items():
+        periods = record.get("periods") if isinstance(record, dict) else None
+        toggles = record.get("toggles") if isinstance(record, dict) else None
+        if not isinstance(periods, int) or periods < 1 or not isinstance(toggles, dict):
+            raise ValueError("%s: state %s needs a period count and toggles" % (path, state))
+        counts = {}
+        for key, count in toggles.items():
+            if not key.isdigit() or not isinstance(count, int) or count < 0:
+                raise ValueError("%s: state %s: bad toggle count %r for net %r" % (path, state, count, key))
+            counts[int(key)] = count
+        if set(counts) != set(bits):
+            missing, extra = sorted(set(bits) - set(counts)), sorted(set(counts) - set(bits))
+            raise ValueError("%s: state %s does not match the netlist (missing nets %s, unknown nets %s)"
+                             % (path, state, missing[:8], extra[:8]))
+        rates[state] = {bit: count / periods for bit, count in counts.items()}
+    return rates
 
 
 def main(argv=None):
@@ -156,19 +219,38 @@ def main(argv=None):
     parser.add_argument("liberty")
     parser.add_argument("--top", default="skavo_seq")
     parser.add_argument("--clock", type=float, default=31.25e6, help="clock frequency in Hz")
+    parser.add_argument("--activity", metavar="JSON", help="toggle counts of each state (benches/logic/activity.py)")
     parser.add_argument("--add", metavar="LOG", help="simulator log whose analog powers (mW) are added")
-    parser.add_argument("--analog", nargs="+", default=["power_run_mw", "power_read_mw"],
-                        help="the analog power figures in that log; the larger one is taken")
+    parser.add_argument("--analog", nargs="+", default=["running=power_run_mw", "readout=power_read_mw"],
+                        metavar="STATE=FIGURE",
+                        help="each state's analog power figure in that log; the larger total is taken")
     parser.add_argument("--figure", default="power_mw")
     args = parser.parse_args(argv)
     try:
-        logic = power_bound(args.netlist, args.top, args.liberty, args.clock)
-        analog = max(read_figure(args.add, name) for name in args.analog) if args.add else None
+        states = dict(item.split("=", 1) for item in args.analog)
+        bound = power_bound(args.netlist, args.top, args.liberty, args.clock) * 1e3
+        analog = {state: read_figure(args.add, name) for state, name in states.items()} if args.add else {}
+        logic = {}
+        if args.activity:
+            rates = read_activity(args.activity, netlist_bits(args.netlist, args.top))
+            missing = sorted(set(analog) - set(rates))
+            if missing:
+                raise ValueError("%s: no state %s" % (args.activity, ", ".join(missing)))
+            logic = {state: logic_power(args.netlist, args.top, args.liberty, args.clock, rates[state]) * 1e3
+                     for state in (analog or rates)}
     except (OSError, ValueError, KeyError) as error:
         sys.exit("logic_power: %s" % error)
-    print("logic_power_bound_mw = %.5f" % (logic * 1e3))
-    if analog is not None:
-        print("%s = %.4f" % (args.figure, analog + logic * 1e3))
+
+    print("logic_bound_mw = %.5f" % bound)
+    for state in logic:
+        print("logic_%s_mw = %.5f" % (state, logic[state]))
+    if analog:
+        if logic:
+            worst = max(analog, key=lambda state: analog[state] + logic[state])
+            print("logic_mw = %.5f" % logic[worst])
+            print("%s = %.4f" % (args.figure, analog[worst] + logic[worst]))
+        else:
+            print("%s = %.4f" % (args.figure, max(analog.values()) + bound))
 
 
 if __name__ == "__main__":

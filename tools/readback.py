@@ -31,6 +31,21 @@ def figures(gain, offset):
     }
 
 
+def row_shape(gain):
+    """Gain change from cell 1 to the last cell on a fitted line, and the last two cells against the
+    rest, both in percent of the mean gain."""
+    gain = np.asarray(gain, float)
+    if gain.ndim != 1 or len(gain) < 4:
+        raise ValueError("a row needs at least four cells")
+    index = np.arange(len(gain))
+    slope = np.polyfit(index, gain, 1)[0]
+    mean = np.mean(gain)
+    return {
+        "gain_ramp_pct": float(slope * (len(gain) - 1) / mean * 100),
+        "gain_end_pct": float((np.mean(gain[-2:]) - np.mean(gain[:-2])) / mean * 100),
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log", help="simulator log with read_a, read_b, input_a and input_b lines, one per cell")
@@ -42,12 +57,17 @@ def main(argv=None):
             if len(values) != args.cells:
                 raise ValueError("%d values of %s, expected %d" % (len(values), name, args.cells))
         gain, offset = cell_gains_offsets(data["read_a"], data["read_b"], data["input_a"], data["input_b"])
+        shape = row_shape(gain)
     except (OSError, ValueError) as error:
         sys.exit("readback: %s" % error)
     for name, value in figures(gain, offset).items():
         print("%s = %.4f" % (name, value))
     worst = int(np.argmax(np.abs(gain - 1.0)))
     print("worst_gain_cell = %d" % (worst + 1))
+    for name, value in shape.items():
+        print("%s = %.4f" % (name, value))
+    for cell, value in enumerate(gain, 1):
+        print("gain_cell_%d = %.5f" % (cell, value))
 
 
 if __name__ == "__main__":
