@@ -841,3 +841,32 @@ drive the drawn write nets, so the loop moved vctrl from the macro's starting va
 1.117 V within its four wake periods, and the capture came before it settled. The design's benches
 therefore simulate the row's schematic with its wire estimates again, and the drawing stays in its own
 configuration until the drivers sit beside the switches they drive.
+
+Power-down: the write gates tied the inputs to vcm
+--------------------------------------------------
+With ``inp`` at 0.85 V and ``inn`` at 0.35 V, the ``pd`` bench at ff_hot drew 395 uA into ``inp``,
+24 uA out of ``inn`` and 371 uA out of ``vcm`` (signoff sim, nominal). The bench had held both inputs
+at ``vcm`` and counted only ``vdd``, so it read 1.0 uA. Each cell's park clamp pulled ``tgp`` low,
+which turned the write gate's pfet on, while the hold tie held the input plates at ``vcm``. The
+``tgp`` stage now runs from the always-on ``vdd`` with no clamp: ``bp`` is clamped low, so ``tgp`` is
+driven high and both write gates are off. The bench now drives opposite full-scale inputs and counts
+every pin, and reads 0.32 uA analog, 1.00 uA with the logic.
+
+Read-back: the line's narrow last pulses write the end of the row short
+-----------------------------------------------------------------------
+Written with pulses tapered like the line's (2.98 ns at cell 1 down to 2.41 ns at cell 32 at tt), the
+read-back gain error rose to 3.94 and 3.97% on two samples at tt and the gain spread to 0.90%, where a
+fixed 2.9 ns pulse had given 0.81% and 0.04% (signoff sim). At ss_cold, with 2.60 ns at the end, both
+rows were still met (2.56% and 0.44%). The bench with one pulse width for every cell had hidden it.
+The two read-back gain rows are pending; the write path must settle within the narrowest last-stage
+pulse, or the line must keep its pulse wider to the end.
+
+CI time: the sum of the runs' CPU is over 400 minutes
+-----------------------------------------------------
+The benches were cut for a machine twice as slow: ``intervals`` starts every corner at its lock with
+one pass on a 40 ps grid with bypass (38 s median a run at tt under load, from 51 s nominal idle and
+66 s for the two passes at ss_cold), ``macro`` runs 4.23 us instead of 4.4 us with the trigger's
+second edge gone (90,747 Newton iterations against 114,649 at tt). ``wake`` could not be cut: a 32 ps
+step moved its figure by 10 ps at ff_hot and trtol=7 by 190 ps, and ngspice keeps the analysis line's
+step limit through a stop and resume. ``readback`` on tapered pulses takes 240 to 350 s a run. The sum
+is in the README's CPU table.
