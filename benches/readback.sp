@@ -155,13 +155,17 @@ xamp xp xn outp outn vcm vbn vbp park vdd 0 short skavo_amp
 cloadp outp 0 1.5p
 cloadn outn 0 1.5p
 
-* trtol=3 left four reads within 0.25 mV of a run at reltol=1e-4 (0.02 mV between cells) at
-* 0.6 times the CPU of trtol=1; trtol=7 moved them by up to 1.1 mV.
+* tolerances
+* Against a run at reltol=1e-4, trtol=1 and a 4 ns step (tight=1 and tmax=4n, tt, one sample), the
+* reads moved by at most 1.05 mV, 0.52 mV rms. Most of that is made in the writes: a cell
+* samples while its neighbours' write starts still move the input lines, so its held charge keeps the
+* iteration error of that instant. In the writes alone (tt, nominal) trtol=1 left 0.78 mV, reltol=5e-4
+* 0.34 mV at 1.5 times their CPU, and reltol=1e-4 0.08 mV.
 .option trtol=3
 .control
 set num_threads=1
 if tight > 0
-  option reltol=1e-4
+  option reltol=1e-4 trtol=1
 end
 save v(outp) v(outn) v(srcp) v(srcn) v(tap1) v(tap32)
 tran 1n $&tstop 0 $&tmax

@@ -13,15 +13,17 @@ vdd vdd 0 {vdd}
 .param corner={cj > 1.6e-3 ? 5 : (cj > 1.45e-3 ? 2 : (cj > 1.2e-3 ? 1 : (cj > 1.08e-3 ? 3 : 4)))}
 .param vlock={corner == 1 ? 1.0266 : (corner == 2 ? 1.092 : (corner == 3 ? 1.0225 : (corner == 4 ? 1.007 : 1.0605)))}
 
-* write widths at the first stage and the narrowest last stage, the read-back bench's placeholders
-.param width_first_tt=3.00n      width_last_tt=2.41n
-.param width_first_ss_cold=3.00n width_last_ss_cold=2.60n
-.param width_first_ff_hot=3.00n  width_last_ff_hot=2.45n
-.param width_first_sf_cold=3.00n width_last_sf_cold=2.55n
-.param width_first_fs_hot=3.00n  width_last_fs_hot=2.45n
+* write widths as the read-back bench writes them (the first stage's mean and the last stage's
+* narrowest over intervals' 40 samples), and the first stage's widest, which sets the k+3 lead
+.param width_first_tt=2.98n      width_last_tt=2.38n      width_widest_tt=3.11n
+.param width_first_ss_cold=2.99n width_last_ss_cold=2.55n width_widest_ss_cold=3.14n
+.param width_first_ff_hot=3.01n  width_last_ff_hot=2.37n  width_widest_ff_hot=3.11n
+.param width_first_sf_cold=2.96n width_last_sf_cold=2.55n width_widest_sf_cold=3.12n
+.param width_first_fs_hot=3.12n  width_last_fs_hot=2.29n  width_widest_fs_hot=3.26n
+.param width_widest={corner == 1 ? width_widest_tt : (corner == 2 ? width_widest_ss_cold : (corner == 3 ? width_widest_ff_hot : (corner == 4 ? width_widest_sf_cold : width_widest_fs_hot)))}
 .param width_first={corner == 1 ? width_first_tt : (corner == 2 ? width_first_ss_cold : (corner == 3 ? width_first_ff_hot : (corner == 4 ? width_first_sf_cold : width_first_fs_hot)))}
 .param width_last={corner == 1 ? width_last_tt : (corner == 2 ? width_last_ss_cold : (corner == 3 ? width_last_ff_hot : (corner == 4 ? width_last_sf_cold : width_last_fs_hot)))}
-.csparam supply={vdd} width_first={width_first} width_last={width_last}
+.csparam supply={vdd} width_first={width_first} width_last={width_last} width_widest={width_widest}
 
 * the tap from two line stages at lock, loaded as in the line: the cell, a detector dummy, 5 fF of
 * wire and the next stage
@@ -110,12 +112,14 @@ meas tran bp_fall when v(xc.bp)=$&vh fall=1 td=4n
 let open_ns = (tgn_rise - wr_rise)*1e9
 let sample_ns = (bp_fall - wr_fall)*1e9
 let lead_k2 = (width_last - 2e-9 + bp_fall - wr_fall - tgn_rise + wr_rise)*1e9
-let lead_k3 = (3e-9 - width_first + tgn_rise - wr_rise - bp_fall + wr_fall)*1e12
+let lead_k3 = (3e-9 - width_widest + tgn_rise - wr_rise - bp_fall + wr_fall)*1e12
 let lead_k2_tau = lead_k2/const.worst
 let first_ns = width_first*1e9
 let last_ns = width_last*1e9
 echo "write_width_first_ns = $&first_ns"
 echo "write_width_last_ns = $&last_ns"
+let widest_ns = width_widest*1e9
+echo "write_width_widest_ns = $&widest_ns"
 echo "tgn_delay_ns = $&open_ns"
 echo "bp_delay_ns = $&sample_ns"
 echo "lead_k2_ns = $&lead_k2"

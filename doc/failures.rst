@@ -864,9 +864,10 @@ pulse, or the line must keep its pulse wider to the end.
 CI time: the sum of the runs' CPU is over 400 minutes
 -----------------------------------------------------
 The benches were cut for a machine twice as slow: ``intervals`` starts every corner at its lock with
-one pass on a 40 ps grid with bypass (38 s median a run at tt under load, from 51 s nominal idle and
-66 s for the two passes at ss_cold), ``macro`` runs 4.23 us instead of 4.4 us with the trigger's
-second edge gone (90,747 Newton iterations against 114,649 at tt). ``wake`` could not be cut: a 32 ps
-step moved its figure by 10 ps at ff_hot and trtol=7 by 190 ps, and ngspice keeps the analysis line's
+one pass on a 33 ps step, with bypass after an operating point solved without it (33 s median a run
+over 40 samples at tt, from 47 s for one pass and 66 s for the two passes that ss_cold needed).
+``macro`` runs 4.23 us instead of 4.4 us with the trigger's second edge gone (90,747 Newton
+iterations against 114,649 at tt). ``wake`` could not be cut: a 32 ps step moved its figure from 49
+to 59 ps at ff_hot, trtol=7 with bypass from 49 to 237 ps, and ngspice keeps the analysis line's
 step limit through a stop and resume. ``readback`` on tapered pulses takes 240 to 350 s a run. The sum
 is in the README's CPU table.
