@@ -222,3 +222,26 @@ doc/datasheet.rst.
        not traced; the off output short (a 20 um lvt device) is the widest device between them. The
        datasheet asks the SAR not to hold its plates apart in power-down.
 
+   * - E2
+     - Three cells track at once, and each write start draws charge from the input lines just before
+       the cell two stages back samples. A read-back bench that writes every cell with one 2.9 ns
+       pulse hides how this grows along the row as the line's pulse narrows, and cells 31 and 32 had
+       no written successor.
+     - Serious
+     - Two more line stages after stage 32 write two dummy cells on ``inp`` and ``inn``, so cells 31
+       and 32 have written neighbours. ``readback`` writes with pulses tapered from each corner's mean
+       first-stage width to the narrowest last-stage width of ``intervals`` and prints the gain of
+       every cell. The cause itself is not mended: the gain falls from about cell 16 to cell 32, and
+       the two gain rows are pending.
+     - ``readback`` at every corner, five samples (CI run): gain error up to 5.64% at tt, gain spread
+       up to 1.38% at fs_hot, missed; ``write_path`` prints both write leads at every corner
+       (signoff sim, nominal), and the k+2 lead is under four write time constants at ss_cold and
+       fs_hot while the k+3 write starts before the cell samples at every corner.
+   * - e3
+     - A read-back pulse width typed from one CI run goes stale when the line changes.
+     - Minor
+     - ``intervals`` prints the last stage's width, and the read-back's last width at each corner is
+       the narrowest of those 40 samples, rounded down to 10 ps.
+     - Own rows ``last_stage_width_tt`` to ``last_stage_width_fs_hot`` hold every sample's last-stage
+       width at or above that corner's read-back width (CI run: 2.390, 2.553, 2.371, 2.553 and
+       2.293 ns against 2.38, 2.55, 2.37, 2.55 and 2.29).

@@ -4,12 +4,14 @@ Skavo is a 32-cell differential analog sampling memory for a detector front-end 
 delay-locked line of 32 equal-delay stages writes the cells 1 ns apart, so the array holds a 32 ns
 window of the input sampled at 1 GS/s. The window is then read out one cell at a time through a
 flip-around amplifier into the 1.5 pF capacitor DAC of the chip's SAR converter. The macro has a
-power-down pin and a sequencer in SystemVerilog that runs wake-up, capture and readout.
+power-down pin and a sequencer in SystemVerilog that runs wake-up, capture and readout. The line
+has two dummy stages after stage 32, and each writes a dummy cell that is never read, so that cells
+31 and 32 see their neighbours' write starts on the input lines as the other cells do.
 
 ```
             clk_ref ─────────────┐
                                  ▼
- iref ─► bias ──► currents ─► launcher ─► stage 0 ─► stage 1 ─► … ─► stage 32 ─► dummy stage
+ iref ─► bias ──► currents ─► launcher ─► stage 0 ─► stage 1 ─► … ─► stage 32 ─► stages 33, 34
             │                   ▲            │          │                │
             │                   │        fall(0)      tap 1 … tap 32     fall(32)
             │          run, park│            └─► PFD ◄──────────────────┘
@@ -32,21 +34,23 @@ reason; that list is printed at the end of every CI run.
 
 | Row or check | Limit | Figure | Run |
 |---|---|---|---|
-| Whole macro, 62.5 MHz sine SNDR | 40 dB at tt, 33 dB at every corner | 46.3 tt, 41.6 ss_cold, 48.0 ff_hot, 52.6 sf_cold, 45.1 fs_hot dB | `macro`, CI run |
-| Active power at tt | 1.5 mW | 1.419 mW: 1.209 analog while the line runs (0.633 while reading) and 0.210 for the sequencer, an upper bound from the tt Liberty with every pin switching each period | `macro`, CI run |
-| Sampling interval spread | 900 ps^2 | mean of 40 mismatch samples: 471 tt, 510 ss_cold, 757 ff_hot, 539 sf_cold, 447 fs_hot ps^2 | `intervals`, CI run |
-| Pulse survival at ss_cold | 0.70 | 0.880 lowest of 40 mismatch samples | `intervals`, CI run |
-| Read-back gain error | 3% | 0.81 tt, 1.09 ss_cold, 0.91 ff_hot, 1.00 sf_cold, 1.00 fs_hot %, worst of five samples (schematic row with wire estimates) | `readback`, CI run |
-| Read-back offset | 6 mV | 4.50 tt, 4.65 ss_cold, 4.63 ff_hot, 4.66 sf_cold, 4.66 fs_hot mV, worst of five samples | `readback`, CI run |
-| Read-back gain spread | 0.5% | 0.036 tt, 0.169 ss_cold, 0.049 ff_hot, 0.127 sf_cold, 0.088 fs_hot %, worst of five samples | `readback`, CI run |
-| Read-back offset spread | 2 mV | 0.40 tt, 0.42 ss_cold, 0.45 ff_hot, 0.34 sf_cold, 0.34 fs_hot mV, worst of five samples | `readback`, CI run |
+| Whole macro, 62.5 MHz sine SNDR | 40 dB at tt, 33 dB at every corner | MACRO_SNDR dB | `macro`, CI run |
+| Active power at tt | 1.5 mW | MACRO_POWER | `macro`, CI run |
+| Sampling interval spread | 900 ps^2 | mean of 40 mismatch samples: 464 tt, 506 ss_cold, 747 ff_hot, 533 sf_cold, 446 fs_hot ps^2 | `intervals`, CI run |
+| Pulse survival at ss_cold | 0.70 | 0.881 lowest of 40 mismatch samples (0.826 tt, 0.801 ff_hot, 0.887 sf_cold, 0.747 fs_hot, not judged there) | `intervals`, CI run |
+| Last-stage pulse at or above the read-back's last write (own rows) | 2.38 tt, 2.55 ss_cold, 2.37 ff_hot, 2.55 sf_cold, 2.29 fs_hot ns | narrowest of 40 samples 2.390, 2.553, 2.371, 2.553, 2.293 ns | `intervals`, CI run |
+| Read-back gain error | 3% | 5.64 tt, 3.80 ss_cold, 3.20 ff_hot, 2.60 sf_cold, 4.75 fs_hot %, worst of five samples (missed, pending) | `readback`, CI run |
+| Read-back offset | 6 mV | 3.80 tt, 4.05 ss_cold, 4.16 ff_hot, 3.75 sf_cold, 4.15 fs_hot mV, worst of five samples | `readback`, CI run |
+| Read-back gain spread | 0.5% | 1.25 tt, 0.73 ss_cold, 0.53 ff_hot, 0.42 sf_cold, 1.38 fs_hot %, worst of five samples (missed, pending) | `readback`, CI run |
+| Read-back offset spread | 2 mV | 0.39 tt, 0.35 ss_cold, 0.39 ff_hot, 0.38 sf_cold, 0.31 fs_hot mV, worst of five samples | `readback`, CI run |
 | Readout settling to 0.5% | 90 ns | 42.9 tt, 45.9 ss_cold, 41.6 ff_hot, 40.4 sf_cold, 47.7 fs_hot ns | `settle`, CI run |
 | Main loop phase margin | 55 deg | 86.9 tt, 83.6 ss_cold, 83.3 ff_hot, 86.6 sf_cold, 82.6 fs_hot | `loop` on the leaf through its generated view, CI run |
 | First- and second-stage CM phase margins | 45 deg | 101.0 to 107.6 and 82.9 to 87.7 over the five corners | `loop`, CI run |
-| Offset left unsettled by the reset | 1% (own row) | worst of two mismatch samples 0.58 ss_cold, 0.17 fs_hot % | `settle`, CI run |
-| Wake-up lock error | 50 ps | 13 tt, 16 ss_cold, 52 ff_hot, 11 sf_cold, 8 fs_hot ps (open at ff_hot) | `wake`, CI run |
-| Power-down current at ff_hot | 2 uA | 0.996 uA, analog plus the logic leakage from the ff_100C_1v95 Liberty | `pd`, CI run |
-| Wake-up from an empty loop capacitor, pd low, rst_n released | 50 ps | 38 tt, 58 ss_cold, 101 ff_hot, 115 sf_cold, 39 fs_hot ps after 1.6 us; locks at every corner, under 50 ps from period 48 to 65 (open) | `wake_empty`, signoff sim |
+| Offset left unsettled by the reset | 1% (own row) | worst of two mismatch samples 0.88 ss_cold, FS_UNSETTLED fs_hot % | `settle`, CI run |
+| Wake-up lock error | 50 ps | 5.1 tt, 16.2 ss_cold, 49.4 ff_hot, 9.7 sf_cold, 6.0 fs_hot ps | `wake`, CI run |
+| Power-down current at ff_hot, every pin counted, inputs at opposite full scale | 2 uA | 0.999 uA: 0.321 analog (vdd, inp, inn, vcm, iref, outp, outn by magnitude) and 0.678 logic leakage from the ff_100C_1v95 Liberty | `pd`, CI run |
+| Write leads (plan, "Storage cells") | k+2 at least 4 write time constants ahead, k+3 at least 100 ps behind | k+2 7.1, 2.7, 9.8, 6.6, 0.5 time constants; k+3 80, 90, 64, 180, 38 ps ahead instead of behind (tt, ss_cold, ff_hot, sf_cold, fs_hot) | `write_path`, signoff sim, nominal |
+| Wake-up from an empty loop capacitor, pd low, rst_n released | 50 ps | 38 tt, 58 ss_cold, 101 ff_hot, 115 sf_cold, 39 fs_hot ps after 1.6 us; locks at every corner, under 50 ps from period 48 to 65 (open, on the line before this landing's changes) | `wake_empty`, signoff sim |
 | Sequencer bench failures (RTL and Yosys netlist) | 0 | 0 and 0 over 400 random scenarios, 284 complete readouts each | `logic`, signoff sim |
 | Unknown sequencer outputs after reset (RTL and Yosys netlist) | 0 | 0 and 0 of 29,688 samples | `logic`, signoff sim |
 | Sequencer through the stock OpenROAD flow, routed: violations | 0 | 0 (route DRC, unrouted nets, antenna nets) | `flow`, signoff sim |
@@ -92,7 +96,8 @@ Each block's shortest bench was run once, outside CI, at the corners where the r
 given): fast devices and 85 C at 1.62 V with low resistors and capacitors (ff_hot_lv), fast devices at
 1.98 V and 85 C against high resistors and capacitors (ff_rc_high), and slow devices at 1.62 V and
 -20 C against low resistors and capacitors (ss_rc_low). Slow and cold at 1.62 V is the ss_cold corner
-of every CI run.
+of every CI run. These runs were made before the cell's `tgp` stage moved to `vdd` and
+before the two written dummy cells were added, and were not repeated on the present circuit.
 
 | Block, bench | Figure | ff_hot_lv | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|
