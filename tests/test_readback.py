@@ -68,6 +68,11 @@ def test_short_row_fails():
         readback.row_shape([1.0, 1.0])
 
 
+def log_text(read_a, read_b):
+    return "".join("read_a = %.9g\nread_b = %.9g\ninput_a = %.9g\ninput_b = %.9g\n" % (a, b, x, -x)
+                   for a, b, x in zip(read_a, read_b, LEVELS_A))
+
+
 def run_log(tmp_path, text):
     log = tmp_path / "run.log"
     log.write_text(text)
@@ -77,9 +82,7 @@ def run_log(tmp_path, text):
 
 def test_log_round_trip(tmp_path):
     read_a, read_b = reads(np.full(32, 0.98), np.full(32, 0.001))
-    text = "".join("read_a = %.9g\nread_b = %.9g\ninput_a = %.9g\ninput_b = %.9g\n" % (a, b, x, -x)
-                   for a, b, x in zip(read_a, read_b, LEVELS_A))
-    result = run_log(tmp_path, text)
+    result = run_log(tmp_path, log_text(read_a, read_b))
     assert result.returncode == 0
     assert "gain_error_pct = 2.0000" in result.stdout
     assert "offset_mv = 1.0000" in result.stdout
@@ -89,9 +92,7 @@ def test_gain_by_cell(tmp_path):
     gain = 0.97 + 0.0005 * np.arange(32)
     gain[31] = 0.99
     read_a, read_b = reads(gain, np.zeros(32))
-    text = "".join("read_a = %.9g\nread_b = %.9g\ninput_a = %.9g\ninput_b = %.9g\n" % (a, b, x, -x)
-                   for a, b, x in zip(read_a, read_b, LEVELS_A))
-    result = run_log(tmp_path, text)
+    result = run_log(tmp_path, log_text(read_a, read_b))
     assert result.returncode == 0
     assert "gain_cell_1 = 0.97000" in result.stdout
     assert "gain_cell_2 = 0.97050" in result.stdout
