@@ -869,5 +869,9 @@ over 40 samples at tt, from 47 s for one pass and 66 s for the two passes that s
 ``macro`` runs 4.23 us instead of 4.4 us with the trigger's second edge gone (90,747 Newton
 iterations against 114,649 at tt). ``wake`` could not be cut: a 32 ps step moved its figure from 49
 to 59 ps at ff_hot, trtol=7 with bypass from 49 to 237 ps, and ngspice keeps the analysis line's
-step limit through a stop and resume. ``readback`` on tapered pulses takes 240 to 350 s a run. The sum
-is in the README's CPU table.
+step limit through a stop and resume. ``readback`` on tapered pulses takes 258 to 511 s a run. The whole CI run
+on a clean clone of c687449 took 374.7 CPU minutes and 61.1 minutes of wall time with other runs
+sharing the machine at first, which with the model's and the agreement's 80 budgeted minutes is 55
+over the 400 allowed. What is left is in the read-back's writes (about 6,500 iterations each, where
+the cells sample while their neighbours' kicks settle) and the drivers' cascaded edges, and in the
+line's points per nanosecond in ``intervals`` and ``wake``.

@@ -34,8 +34,8 @@ reason; that list is printed at the end of every CI run.
 
 | Row or check | Limit | Figure | Run |
 |---|---|---|---|
-| Whole macro, 62.5 MHz sine SNDR | 40 dB at tt, 33 dB at every corner | MACRO_SNDR dB | `macro`, CI run |
-| Active power at tt | 1.5 mW | MACRO_POWER | `macro`, CI run |
+| Whole macro, 62.5 MHz sine SNDR | 40 dB at tt, 33 dB at every corner | 46.7 tt, 41.4 ss_cold, 51.7 ff_hot, 48.4 sf_cold, 44.2 fs_hot dB | `macro`, CI run |
+| Active power at tt | 1.5 mW | 1.297 mW: 1.267 analog while the line runs (0.633 while reading) and 0.030 for the sequencer from the tt Liberty at the running state's simulated activity (0.046 while reading; the bound with every pin switching each period is 0.210) | `macro`, CI run |
 | Sampling interval spread | 900 ps^2 | mean of 40 mismatch samples: 464 tt, 506 ss_cold, 747 ff_hot, 533 sf_cold, 446 fs_hot ps^2 | `intervals`, CI run |
 | Pulse survival at ss_cold | 0.70 | 0.881 lowest of 40 mismatch samples (0.826 tt, 0.801 ff_hot, 0.887 sf_cold, 0.747 fs_hot, not judged there) | `intervals`, CI run |
 | Last-stage pulse at or above the read-back's last write (own rows) | 2.38 tt, 2.55 ss_cold, 2.37 ff_hot, 2.55 sf_cold, 2.29 fs_hot ns | narrowest of 40 samples 2.390, 2.553, 2.371, 2.553, 2.293 ns | `intervals`, CI run |
@@ -46,7 +46,7 @@ reason; that list is printed at the end of every CI run.
 | Readout settling to 0.5% | 90 ns | 42.9 tt, 45.9 ss_cold, 41.6 ff_hot, 40.4 sf_cold, 47.7 fs_hot ns | `settle`, CI run |
 | Main loop phase margin | 55 deg | 86.9 tt, 83.6 ss_cold, 83.3 ff_hot, 86.6 sf_cold, 82.6 fs_hot | `loop` on the leaf through its generated view, CI run |
 | First- and second-stage CM phase margins | 45 deg | 101.0 to 107.6 and 82.9 to 87.7 over the five corners | `loop`, CI run |
-| Offset left unsettled by the reset | 1% (own row) | worst of two mismatch samples 0.88 ss_cold, FS_UNSETTLED fs_hot % | `settle`, CI run |
+| Offset left unsettled by the reset | 1% (own row) | worst of two mismatch samples 0.88 ss_cold, 0.07 fs_hot % | `settle`, CI run |
 | Wake-up lock error | 50 ps | 5.1 tt, 16.2 ss_cold, 49.4 ff_hot, 9.7 sf_cold, 6.0 fs_hot ps | `wake`, CI run |
 | Power-down current at ff_hot, every pin counted, inputs at opposite full scale | 2 uA | 0.999 uA: 0.321 analog (vdd, inp, inn, vcm, iref, outp, outn by magnitude) and 0.678 logic leakage from the ff_100C_1v95 Liberty | `pd`, CI run |
 | Write leads (plan, "Storage cells") | k+2 at least 4 write time constants ahead, k+3 at least 100 ps behind | k+2 7.1, 2.7, 9.8, 6.6, 0.5 time constants; k+3 80, 90, 64, 180, 38 ps ahead instead of behind (tt, ss_cold, ff_hot, sf_cold, fs_hot) | `write_path`, signoff sim, nominal |
@@ -67,27 +67,45 @@ reason; that list is printed at the end of every CI run.
 | Read-back offset on the extracted row | 6 mV | 1.46 and 4.16 mV at tt; 1.32 and 3.44 mV at ss_cold | `readback`, same runs |
 | Read-back gain and offset spread on the extracted row | 0.5%, 2 mV | 0.109 and 0.111%, 0.42 and 0.43 mV at tt; 0.96 and 0.97% (missed), 0.23 and 0.36 mV at ss_cold | `readback`, same runs |
 
-Figures marked CI run come from the whole `.ci/run` on a clean clone of commit ba686f1 with an empty
-HOME, which took 72.5 minutes of wall time on 8 cores and ended SIGNOFF OPEN for skavo (wake_up and
-model_agreement open, both on the pending list) and SIGNOFF PASS for skavo_store. The `signoff sim`
-figures come from single runs of the same circuits while designing. No run took more than 1.93 GB.
+Figures marked CI run come from the whole `.ci/run` on a clean clone of commit c687449 with an empty
+HOME, which ended SIGNOFF OPEN for skavo (the two read-back gain rows and model_agreement open, all on
+the pending list) and SIGNOFF PASS for skavo_store. The commits after it change the README, the
+design notes, the pending list's reasons, `write_path` (not a CI bench), a comment and the tight-check
+switch of `readback`, the read-back tests' helper and the `minutes` of `intervals` and `readback`. The
+`signoff sim` figures come from single runs while designing. No run took more than 1.92 GB.
 
 The macro bench starts the loop at each corner's locked vctrl with the sequencer's wake count cut to
-4 periods, triggers as soon as `ready` rises, and holds the input sine once its window is written, so
-the line runs for about 230 ns of the 4.4 us run; the wake from power-down is the `wake` bench's.
+2 periods and the trigger already high when `ready` rises, so the line launches at the reference edges
+from 5 to 101 ns and the array holds the pulse launched at 101 ns. The input sine is held once that
+window is written, and the run ends 2 ns after the SAR's 32nd sample (4.23 us). The wake from
+power-down is the `wake` bench's. The sequencer's power comes from `benches/logic/activity.py`, which
+runs the Yosys netlist in Icarus on the kit cells with unit delays and counts every net's toggles over
+32 periods of the running state and 128 of the readout; `tools/logic_power.py` scales each pin's
+Liberty energy by its net's toggle rate.
 
-CPU a run in that CI run (ngspice's elapsed time, every deck prints its own with `rusage all`):
+## CI time
 
-| Bench | Runs | Seconds a run | Settings |
-|---|---|---|---|
-| `intervals` | 200 | 36 to 109, median 58 | one open-loop pass, trtol=7 (checked against reltol=1e-4 with bypass on: spread within 1.8 ps^2, width ratio within 0.0012); bypass off, because it let the operating point stop halfway at sf_cold |
-| `readback` | 25 | 283 to 456, median 376 | trtol=3 (checked on four reads against reltol=1e-4: within 0.25 mV, 0.02 mV between cells; trtol=7 moved them by 1.1 mV) |
-| `macro` | 5 | 934 to 1,062 | trtol=1, forced by the d_cosim sequencer |
-| `wake` | 5 | 618 to 685 | 25 ps maximum step (halved once at ff_hot: 56 ps against 51 ps, within the 10 ps asked, signoff sim with `--at tmax=12.5p`) |
-| `settle` | 9 | 42 to 54 | trtol=1, a second run of each sample with the dummy phase held |
-| `loop` | 5 | 7 to 11 | AC; one amplifier and one 32-cell bus for all four loops, 886 MB peak |
-| `pd` | 1 | 54 | |
-| `logic`, `flow` | 1 each | a few seconds; about 2.5 minutes of wall time | Icarus; the stock OpenROAD flow |
+The whole CI run above took 61.1 minutes of wall time and 374.7 CPU minutes (user and system time of
+`.ci/run` and every process under it, build, pytest and the flow included, from `/usr/bin/time`) on
+8 cores (`nproc` 8, AMD EPYC family 25 model 1 at 2.45 GHz, 24 GB). Other simulations shared the
+machine for about the first 30 minutes, so the wall time and the per-run times below are somewhat
+high. The budget is the sum of every run's CPU at most 400 minutes and the wall at most 60 minutes on
+this machine, with the model's and the agreement's budgets (50 and 30 CPU minutes) counted in: 374.7
+plus 80 is 454.7 CPU minutes, 55 over. Without samples or corners dropped it does not fit yet; the
+time goes to `readback` and `intervals`, then `macro` and `wake`.
+
+| Bench | Runs | Seconds a run (ngspice's elapsed time) | Minutes in all | Settings |
+|---|---|---|---|---|
+| `intervals` | 200 | 24 to 86, median 38 | 127.9 | each corner starts at its locked vctrl, one pass (6 of 200 needed a second); 33 ps maximum step, bypass after an operating point solved without it, trtol=7, each crossing refined on a cubic; against reltol=1e-4, a 5 ps step, trtol=1 and no bypass on three samples at tt and three at ss_cold: spread within 5.8 ps^2, width ratio within 0.0015, widths within 4.2 ps |
+| `readback` | 25 | 258 to 511, median 365 | 160.6 | tapered writes, the amplifier held in reset outside the readouts, a 16 ns maximum step, trtol=3; against reltol=1e-4, trtol=1 and a 4 ns step (tt, one sample, written 3.00 to 2.41 ns): reads within 1.05 mV (0.52 mV rms), gain within 0.19% and offset within 0.49 mV a cell, most of it made during the writes |
+| `macro` | 5 | 733 to 831, median 759 | 64.2 | trtol=1, forced by the d_cosim sequencer; 90,747 iterations at tt against 114,649 for the 4.4 us run, SNDR 46.71 against 46.97 dB (removing the trigger's falling edge alone moved it by 1.5 dB) |
+| `wake` | 5 | 581 to 615, median 592 | 49.6 | 25 ps maximum step, each crossing refined on a cubic; a 32 ps step moved ff_hot from 49 to 59 ps, so it stays; the halved-step check was not rerun on this circuit |
+| `settle` | 9 | 43 to 52, median 50 | 7.2 | trtol=1, a second run of each sample with the dummy phase held |
+| `loop` | 5 | 7 to 10 | 0.7 | AC; one amplifier and one 32-cell bus for all four loops |
+| `pd` | 1 | 60 | 1.0 | |
+| faults | 5 + 1 | | under 1 | the Miller-capacitor fault at `loop` on every corner, the logic fault at `logic` |
+| `logic`, `flow`, skavo_store | 1 each | | a few | Icarus; the stock OpenROAD flow; Magic and KLayout DRC, netgen LVS, extraction and the bus bench |
+| `model`, `agreement` (not built) | 10, 2 | 300, 900 (budget) | 50, 30 (budget) | |
 
 ## Crossing corners
 
