@@ -145,8 +145,9 @@ def netlist_bits(netlist, top):
     return {b for b in bits if isinstance(b, int)}
 
 
-def logic_power(netlist, top, liberty, clock_hz, rates=None, wire=2e-15, port=5e-15):
-    """Supply power in watts: the bound, or at `rates` (net bit -> toggles a period) when given.
+def logic_powers(netlist, top, liberty, clock_hz, rate_sets, wire=2e-15, port=5e-15):
+    """Supply power in watts for each entry of `rate_sets`, from one reading of the netlist and the
+    Liberty: the bound for None, else the power at those rates (net bit -> toggles a period).
     `wire` is added per driven pin, `port` per output port bit."""
     module = _module(netlist, top)
     instances = module["cells"]
@@ -164,22 +165,29 @@ def logic_power(netlist, top, liberty, clock_hz, rates=None, wire=2e-15, port=5e
             for bit in port_["bits"]:
                 load[bit] = load.get(bit, 0.0) + port / farad
 
-    power = 0.0
+    powers = [0.0] * len(rate_sets)
     for cell in instances.values():
         library = cells[cell["type"]]
         connections = cell["connections"]
         loads = {pin: sum(load.get(bit, 0.0) for bit in bits)
                  for pin, bits in connections.items() if pin in library.outputs}
         for pin, energy, edges in library.terms(loads):
-            if rates is None:
-                scale = 1.0
-            else:
-                # a pin tied to a constant never switches
-                bits = connections.get(pin, [])
-                scale = max((rates[b] for b in bits if isinstance(b, int)), default=0.0) / edges
-            power += energy * scale * farad * clock_hz
-        power += library.leakage * watt
-    return power
+            for index, rates in enumerate(rate_sets):
+                if rates is None:
+                    scale = 1.0
+                else:
+                    # a pin tied to a constant never switches
+                    bits = connections.get(pin, [])
+                    scale = max((rates[b] for b in bits if isinstance(b, int)), default=0.0) / edges
+                powers[index] += energy * scale * farad * clock_hz
+        for index in range(len(rate_sets)):
+            powers[index] += library.leakage * watt
+    return powers
+
+
+def logic_power(netlist, top, liberty, clock_hz, rates=None, wire=2e-15, port=5e-15):
+    """Supply power in watts: the bound, or at `rates` (net bit -> toggles a period) when given."""
+    return logic_powers(netlist, top, liberty, clock_hz, [rates], wire, port)[0]
 
 
 def power_bound(netlist, top, liberty, clock_hz, wire=2e-15, port=5e-15):
@@ -228,16 +236,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         states = dict(item.split("=", 1) for item in args.analog)
-        bound = power_bound(args.netlist, args.top, args.liberty, args.clock) * 1e3
         analog = {state: read_figure(args.add, name) for state, name in states.items()} if args.add else {}
-        logic = {}
+        rates = {}
         if args.activity:
             rates = read_activity(args.activity, netlist_bits(args.netlist, args.top))
             missing = sorted(set(analog) - set(rates))
             if missing:
                 raise ValueError("%s: no state %s" % (args.activity, ", ".join(missing)))
-            logic = {state: logic_power(args.netlist, args.top, args.liberty, args.clock, rates[state]) * 1e3
-                     for state in (analog or rates)}
+        judged = list(analog or rates) if rates else []
+        powers = logic_powers(args.netlist, args.top, args.liberty, args.clock,
+                              [None] + [rates[state] for state in judged])
+        bound = powers[0] * 1e3
+        logic = {state: power * 1e3 for state, power in zip(judged, powers[1:])}
     except (OSError, ValueError, KeyError) as error:
         sys.exit("logic_power: %s" % error)
 
