@@ -880,6 +880,6 @@ Macro bench: the running power was averaged over a clipped window
 -----------------------------------------------------------------
 The running power was averaged from 256 ns before ``ready`` rose, a negative time, so ngspice clipped
 the window to the run's first 134 ns, which held the 5 ns before the first edge and the line's first
-period. The README's 1.209 mW analog while running came from that window; every steady period of the
+period. The README's earlier figure of 1.209 mW analog while running came from that window; every steady period of the
 same run reads 1.265 to 1.269 mW at tt. The window is now two periods from ``ready``'s rise, and the
 CI run of c687449 gives 1.267 mW.
