@@ -71,7 +71,7 @@ Figures marked CI run come from the whole `.ci/run` on a clean clone of commit c
 HOME, which ended SIGNOFF OPEN for skavo (the two read-back gain rows and model_agreement open, all on
 the pending list) and SIGNOFF PASS for skavo_store. The commits after it change the README, the
 design notes, the pending list's reasons, `write_path` (not a CI bench), a comment and the tight-check
-switch of `readback`, the read-back tests' helper and the `minutes` of `intervals` and `readback`. The
+switch of `readback`, the read-back tests' helper, the `minutes` of `intervals` and `readback`, and `tools/logic_power.py`, which now reads the netlist and the Liberty once (the same figures on that run's macro logs). The
 `signoff sim` figures come from single runs while designing. No run took more than 1.92 GB.
 
 The macro bench starts the loop at each corner's locked vctrl with the sequencer's wake count cut to
