@@ -71,12 +71,6 @@ xidle29 0 vcm vcm vcm 0 vdd xp xn op on 0 vdd vdd 0 skavo_cell
 * dummy cell for the reset periods
 xdummy rst rstb short shortb vcm xp xn op on vdd 0 skavo_dummy
 
-* The bus floats in the array, so the bench sets it to vcm once, during the first short.
-sxp xp vcm tie 0 swbus
-sxn xn vcm tie 0 swbus
-vtie tie 0 pwl(0 {vdd} 4n {vdd} 4.2n 0)
-.model swbus sw vt=0.9 vh=0.1 ron=1k roff=1e12
-
 * Reset periods start at 0, 128 and 256 ns. The later two take the drivers' shortest timing: a 1.45 ns
 * short, 0.2 ns to the dummy, and the dummy until 1 ns before the select (28 ns); each cell is read for
 * the 95 ns that follow.

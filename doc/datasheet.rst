@@ -84,6 +84,7 @@ Power-down
 ----------
 
 In power-down every switch between two pins is off, so ``inp``, ``inn`` and ``vcm`` may stay driven
-anywhere in the input range. The outputs float on their loads. A SAR that holds its DAC plates at
+anywhere in the input range. The amplifier holds its inputs, the read bus, at ``vcm``, so it wakes
+with its input pair biased whatever the supply ramp left. The outputs float on their loads. A SAR that holds its DAC plates at
 opposite levels while Skavo is powered down sees about 1.4 uA between ``outp`` and ``outn`` at ff_hot
 (0.5 V apart), so it should release or short its plates in power-down.

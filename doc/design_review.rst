@@ -88,9 +88,11 @@ doc/datasheet.rst.
      - Serious
      - At the start of each reset a short pulse closes the output short, ties the bus to vcm and
        equalises the first-stage outputs, so the Miller capacitors lose the previous read; then the
-       dummy cell connects.
+       dummy cell connects. A bus left floating at power-up latched the amplifier at the supply, so
+       the amplifier holds its inputs at vcm in power-down and its short ties are 8 um wide.
      - ``settle`` reads three cells, the last two equal but after opposite full-scale reads, and prints
-       what the reset leaves (history_mv).
+       what the reset leaves (history_mv). ``powerup`` reads cell 1 after a 10 us supply ramp from
+       0 V.
    * - C2
      - Releasing rst_n with pd low could leave the loop capacitor empty and every stage off, with ready
        high.
@@ -214,8 +216,8 @@ doc/datasheet.rst.
      - Serious
      - The ``tgp`` stage runs from the always-on ``vdd``, and its clamp is gone. In power-down
        ``bp`` is clamped low, so ``tgp`` is driven high and ``tgn`` low, and both write gates of every
-       cell are off. The read switches, the bottom-plate switches, the bus tie and the output short
-       are off too.
+       cell are off. The read switches, the bottom-plate switches and the output short are off too,
+       and the amplifier ties only its own inputs to ``vcm``.
      - ``pd`` at ff_hot with opposite full-scale inputs, every pin counted: 6 pA into ``inp``,
        42 pA out of ``inn``, 1.2 nA at ``vcm`` (signoff sim, nominal). With the outputs held at 0.85
        and 0.35 V instead of floating on their loads, 1.37 uA flows from ``outp`` to ``outn``. The path was

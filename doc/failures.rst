@@ -883,3 +883,21 @@ the window to the run's first 134 ns, which held the 5 ns before the first edge 
 period. The README's earlier figure of 1.209 mW analog while running came from that window; every steady period of the
 same run reads 1.265 to 1.269 mW at tt. The window is now two periods from ``ready``'s rise, and the
 CI run of c687449 gives 1.267 mW.
+
+Readout amplifier: latched at the supply after a cold power-up
+--------------------------------------------------------------
+After a 10 us supply ramp from 0 V with park held, the read bus floated at 1.51 and 1.47 V (ss_cold)
+when park fell. The only tie to ``vcm`` was a pair of 1/0.15 um nfets in the dummy, closed for the
+drivers' short, which against the bus's 1 pF or so left it far above ``vcm``. With its gates that high
+the pfet input pair carried too little current, the second stage pulled both outputs to the supply,
+and the dummy's flip-around coupled the outputs back into the bus, so the amplifier latched there.
+``powerup`` read an output common mode 1020 mV off ``vcm`` at ss_cold and 101 mV off at tt, where the
+bus common mode during cell 1's read was still 502 mV high (signoff sim, nominal). No other bench saw
+it: ``settle`` sets the bus through an ideal bench switch, ``macro`` and ``readback`` start from an
+operating point. The amplifier now holds its inputs at ``vcm`` in power-down (1/0.15 um nfets on
+``pd``) and ties them to ``vcm`` through 8/0.15 um lvt nfets during the short, in place of the dummy's
+pair. ``powerup`` reads 14.3, 10.2, 13.6, 5.9 and 19.6 mV (tt, ss_cold, ff_hot, sf_cold, fs_hot).
+The first short after release is under 1 ns wide, because the drivers' ramps still run on the parked
+``vctrl``, so the power-down tie does the restoring at wake-up. With the bus forced to 1.43 and 1.01 V
+until 1 ns before release, against that tie, ss_cold read 53.6 mV off on cell 1 and 3 mV off at cell
+2's reset (signoff sim on a changed copy of the bench, not committed).

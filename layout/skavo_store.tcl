@@ -511,8 +511,7 @@ set cell_tiers {
     }
 }
 
-# Reset dummy, as xschem/skavo_dummy.sch, all in the read tier. MSN is drawn as four fingers with a
-# bus reset switch between two pairs, so xp and xn each have a short gate on both sides.
+# Reset dummy, as xschem/skavo_dummy.sch, all in the read tier, with MSN drawn as four fingers
 set dummy_tiers {
     {
         {MSP   sky130_fd_pr__pfet_01v8     20   0.15 4 on   shortb op}
@@ -522,9 +521,7 @@ set dummy_tiers {
         {MXPN  sky130_fd_pr__pfet_01v8     0.42 0.15 1 nbot rstb   xn   gap}
         {MSN0  sky130_fd_pr__nfet_01v8_lvt 5    0.15 1 op   short  on}
         {MSN1  sky130_fd_pr__nfet_01v8_lvt 5    0.15 1 op   short  on}
-        {MBUSP sky130_fd_pr__nfet_01v8     1    0.15 1 xp   short  vcm}
         {MSN2  sky130_fd_pr__nfet_01v8_lvt 5    0.15 1 op   short  on}
-        {MBUSN sky130_fd_pr__nfet_01v8     1    0.15 1 xn   short  vcm}
         {MSN3  sky130_fd_pr__nfet_01v8_lvt 5    0.15 1 op   short  on}
         {MTPT  sky130_fd_pr__nfet_01v8     1    0.15 1 ptop rstb   vcm}
         {MTPB  sky130_fd_pr__nfet_01v8     1    0.15 1 pbot rstb   vcm}

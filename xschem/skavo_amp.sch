@@ -291,3 +291,28 @@ C {lab_pin.sym} 1180 2800 0 0 {name=l178 lab=eq}
 C {lab_pin.sym} 1220 2830 0 0 {name=l179 lab=zb}
 C {lab_pin.sym} 1220 2800 0 0 {name=l180 lab=vss}
 T {as MEQ, for the Miller caps' inner plates, which sit behind RZ1 and RZ2 and would otherwise keep the previous read} 1240 2840 0 0 0.2 0.2 {}
+T {input common mode} -200 3050 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 3200 0 0 {name=MBUSP L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 3170 0 0 {name=l300 lab=xp}
+C {lab_pin.sym} 180 3200 0 0 {name=l301 lab=eq}
+C {lab_pin.sym} 220 3230 0 0 {name=l302 lab=vcm}
+C {lab_pin.sym} 220 3200 0 0 {name=l303 lab=vss}
+T {about 0.2 kohm at ss_cold against the bus's 1 pF, so the short restores vcm from any level} 240 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 3200 0 0 {name=MBUSN L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 3170 0 0 {name=l304 lab=xn}
+C {lab_pin.sym} 680 3200 0 0 {name=l305 lab=eq}
+C {lab_pin.sym} 720 3230 0 0 {name=l306 lab=vcm}
+C {lab_pin.sym} 720 3200 0 0 {name=l307 lab=vss}
+T {as MBUSP} 740 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3200 0 0 {name=MPDP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3170 0 0 {name=l308 lab=xp}
+C {lab_pin.sym} 1180 3200 0 0 {name=l309 lab=pd}
+C {lab_pin.sym} 1220 3230 0 0 {name=l310 lab=vcm}
+C {lab_pin.sym} 1220 3200 0 0 {name=l311 lab=vss}
+T {holds the bus at vcm in power-down, so it wakes where the pair works} 1240 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 3200 0 0 {name=MPDN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 3170 0 0 {name=l312 lab=xn}
+C {lab_pin.sym} 1680 3200 0 0 {name=l313 lab=pd}
+C {lab_pin.sym} 1720 3230 0 0 {name=l314 lab=vcm}
+C {lab_pin.sym} 1720 3200 0 0 {name=l315 lab=vss}
+T {as MPDP} 1740 3240 0 0 0.2 0.2 {}

@@ -28,17 +28,6 @@ C {lab_pin.sym} 420 -570 0 0 {name=l5 lab=on}
 C {lab_pin.sym} 380 -600 0 0 {name=l6 lab=shortb}
 C {lab_pin.sym} 420 -630 0 0 {name=l7 lab=op}
 C {lab_pin.sym} 420 -600 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -600 0 0 {name=MBUSP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -630 0 0 {name=l9 lab=xp}
-C {lab_pin.sym} 780 -600 0 0 {name=l10 lab=short}
-C {lab_pin.sym} 820 -570 0 0 {name=l11 lab=vcm}
-C {lab_pin.sym} 820 -600 0 0 {name=l12 lab=vss}
-T {nothing else sets the floating read bus, so it is reset to vcm with the short} 840 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -600 0 0 {name=MBUSN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -630 0 0 {name=l13 lab=xn}
-C {lab_pin.sym} 1180 -600 0 0 {name=l14 lab=short}
-C {lab_pin.sym} 1220 -570 0 0 {name=l15 lab=vcm}
-C {lab_pin.sym} 1220 -600 0 0 {name=l16 lab=vss}
 T {plate ties} -200 -350 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MTPT L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l17 lab=ptop}

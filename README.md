@@ -176,7 +176,7 @@ so every output drop crosses xp and xn alike and a differential output step coup
 charge into the inputs. In the read tier the select tracks come before the plate tracks, so every plate
 drop crosses both lines of a select pair, whose edges are opposite. Elsewhere the plate tracks have
 only each other, vss and vcm beside them, because an edge coupled into one top plate as its bottom plate
-opens is sampled with it. The read switches, the bottom-plate switches and the dummy's bus resets are
+opens is sampled with it. The read switches and the bottom-plate switches are
 ordered so that pbot and nbot, and xp and xn, have the same gate columns beside them. In the extraction
 of cell 5, bp couples 1.96 and 2.00 fF into pbot and nbot and 1.18 and 1.20 fF into ptop and ntop, and
 the net select charge into the two bottom plates differs by 0.02 fF.
