@@ -901,3 +901,5 @@ The first short after release is under 1 ns wide, because the drivers' ramps sti
 ``vctrl``, so the power-down tie does the restoring at wake-up. With the bus forced to 1.43 and 1.01 V
 until 1 ns before release, against that tie, ss_cold read 53.6 mV off on cell 1 and 3 mV off at cell
 2's reset (signoff sim on a changed copy of the bench, not committed).
+In the CI run of af0333b the macro's SNDR reads 46.0, 41.0, 49.9, 46.3 and 43.6 dB against 46.7, 41.4,
+51.7, 48.4 and 44.2 dB before the change, still above the limits; the cause of the drop was not traced.

@@ -297,7 +297,7 @@ C {lab_pin.sym} 220 3170 0 0 {name=l300 lab=xp}
 C {lab_pin.sym} 180 3200 0 0 {name=l301 lab=eq}
 C {lab_pin.sym} 220 3230 0 0 {name=l302 lab=vcm}
 C {lab_pin.sym} 220 3200 0 0 {name=l303 lab=vss}
-T {about 0.2 kohm at ss_cold against the bus's 1 pF, so the short restores vcm from any level} 240 3240 0 0 0.2 0.2 {}
+T {240 ohm at ss_cold against the bus's 1.1 pF, so a 1.6 ns short leaves 0.3% of any excursion} 240 3240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 3200 0 0 {name=MBUSN L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 3170 0 0 {name=l304 lab=xn}
 C {lab_pin.sym} 680 3200 0 0 {name=l305 lab=eq}

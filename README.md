@@ -34,19 +34,20 @@ reason; that list is printed at the end of every CI run.
 
 | Row or check | Limit | Figure | Run |
 |---|---|---|---|
-| Whole macro, 62.5 MHz sine SNDR | 40 dB at tt, 33 dB at every corner | 46.7 tt, 41.4 ss_cold, 51.7 ff_hot, 48.4 sf_cold, 44.2 fs_hot dB | `macro`, CI run |
+| Whole macro, 62.5 MHz sine SNDR | 40 dB at tt, 33 dB at every corner | 46.0 tt, 41.0 ss_cold, 49.9 ff_hot, 46.3 sf_cold, 43.6 fs_hot dB | `macro`, CI run |
 | Active power at tt | 1.5 mW | 1.297 mW: 1.267 analog while the line runs (0.633 while reading) and 0.030 for the sequencer from the tt Liberty at the running state's simulated activity (0.046 while reading; the bound with every pin switching each period is 0.210) | `macro`, CI run |
 | Sampling interval spread | 900 ps^2 | mean of 40 mismatch samples: 464 tt, 506 ss_cold, 747 ff_hot, 533 sf_cold, 446 fs_hot ps^2 | `intervals`, CI run |
 | Pulse survival at ss_cold | 0.70 | 0.881 lowest of 40 mismatch samples (0.826 tt, 0.801 ff_hot, 0.887 sf_cold, 0.747 fs_hot, not judged there) | `intervals`, CI run |
 | Last-stage pulse at or above the read-back's last write (own rows) | 2.38 tt, 2.55 ss_cold, 2.37 ff_hot, 2.55 sf_cold, 2.29 fs_hot ns | narrowest of 40 samples 2.390, 2.553, 2.371, 2.553, 2.293 ns | `intervals`, CI run |
-| Read-back gain error | 3% | 5.64 tt, 3.80 ss_cold, 3.20 ff_hot, 2.60 sf_cold, 4.75 fs_hot %, worst of five samples (missed, pending) | `readback`, CI run |
-| Read-back offset | 6 mV | 3.80 tt, 4.05 ss_cold, 4.16 ff_hot, 3.75 sf_cold, 4.15 fs_hot mV, worst of five samples | `readback`, CI run |
-| Read-back gain spread | 0.5% | 1.25 tt, 0.73 ss_cold, 0.53 ff_hot, 0.42 sf_cold, 1.38 fs_hot %, worst of five samples (missed, pending) | `readback`, CI run |
-| Read-back offset spread | 2 mV | 0.39 tt, 0.35 ss_cold, 0.39 ff_hot, 0.38 sf_cold, 0.31 fs_hot mV, worst of five samples | `readback`, CI run |
-| Readout settling to 0.5% | 90 ns | 42.9 tt, 45.9 ss_cold, 41.6 ff_hot, 40.4 sf_cold, 47.7 fs_hot ns | `settle`, CI run |
+| Read-back gain error | 3% | 5.42 tt, 3.19 ss_cold, 3.05 ff_hot, 2.41 sf_cold, 4.73 fs_hot %, worst of five samples (missed, pending) | `readback`, CI run |
+| Read-back offset | 6 mV | 3.97 tt, 4.18 ss_cold, 4.08 ff_hot, 4.10 sf_cold, 4.23 fs_hot mV, worst of five samples | `readback`, CI run |
+| Read-back gain spread | 0.5% | 1.25 tt, 0.69 ss_cold, 0.51 ff_hot, 0.42 sf_cold, 1.38 fs_hot %, worst of five samples (missed, pending) | `readback`, CI run |
+| Read-back offset spread | 2 mV | 0.40 tt, 0.32 ss_cold, 0.39 ff_hot, 0.42 sf_cold, 0.39 fs_hot mV, worst of five samples | `readback`, CI run |
+| Readout settling to 0.5% | 90 ns | 43.2 tt, 46.3 ss_cold, 41.9 ff_hot, 40.6 sf_cold, 48.2 fs_hot ns | `settle`, CI run |
 | Main loop phase margin | 55 deg | 86.9 tt, 83.6 ss_cold, 83.3 ff_hot, 86.6 sf_cold, 82.6 fs_hot | `loop` on the leaf through its generated view, CI run |
 | First- and second-stage CM phase margins | 45 deg | 101.0 to 107.6 and 82.9 to 87.7 over the five corners | `loop`, CI run |
-| Offset left unsettled by the reset | 1% (own row) | worst of two mismatch samples 0.88 ss_cold, 0.07 fs_hot % | `settle`, CI run |
+| Output common mode after a 10 us supply ramp from 0 V, end of the wake's reset and cell 1's read (own row) | 50 mV | 14.3 tt, 10.2 ss_cold, 13.6 ff_hot, 5.9 sf_cold, 19.6 fs_hot mV | `powerup`, CI run |
+| Offset left unsettled by the reset | 1% (own row) | worst of two mismatch samples 0.91 ss_cold, 0.26 fs_hot % | `settle`, CI run |
 | Wake-up lock error | 50 ps | 5.1 tt, 16.2 ss_cold, 49.4 ff_hot, 9.7 sf_cold, 6.0 fs_hot ps | `wake`, CI run |
 | Power-down current at ff_hot, every pin counted, inputs at opposite full scale | 2 uA | 0.999 uA: 0.321 analog (vdd, inp, inn, vcm, iref, outp, outn by magnitude) and 0.678 logic leakage from the ff_100C_1v95 Liberty | `pd`, CI run |
 | Write leads (plan, "Storage cells") | k+2 at least 4 write time constants ahead, k+3 at least 100 ps behind | k+2 7.1, 2.7, 9.8, 6.6, 0.5 time constants; k+3 80, 90, 64, 180, 38 ps ahead instead of behind (tt, ss_cold, ff_hot, sf_cold, fs_hot) | `write_path`, signoff sim, nominal |
@@ -59,20 +60,19 @@ reason; that list is printed at the end of every CI run.
 | Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 230 tt, 255 ss_cold, 247 ff_hot, 269 sf_cold, 234 fs_hot ps; static error 5.0, 23, 26, 2.1, 8.5 ps | `pfd_skew`, signoff sim |
 | Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 3.4 tt, 5.3 ss_cold, 1.8 ff_hot, 7.7 sf_cold, 2.7 fs_hot % worst over the range, the up side the weaker at every corner | `pump`, signoff sim |
 | Select and reset edges after the reference edge (the select's fall is the SAR hold) | 3 to 8 ns | first / last edge 3.59 / 7.45 tt, 3.72 / 7.60 ss_cold, 3.52 / 7.35 ff_hot, 3.63 / 7.30 sf_cold, 3.62 / 7.51 fs_hot ns; the select falls 3.52 (ff_hot) to 3.89 ns (ss_cold) after the edge; crossing corners below | `overlap`, signoff sim |
-| Storage row DRC, LVS, extraction, layout fault | 0 errors, match, LVS catches the fault | pass (KLayout and Magic DRC, netgen LVS, extraction, `read_switch_off_bus`), area 86,664 um2 at a 28.0 um cell pitch | `signoff run signoff/skavo_store.toml`, SIGNOFF PASS |
-| Read bus input capacitance, xp and xn (own row) | 250 fF | 226.5 and 227.9 fF at tt, 229.1 and 230.5 at ss_cold, 223.5 and 224.9 at ff_hot; outputs op and on 448.7 and 440.5 fF at tt | `bus` of skavo_store.toml, same run |
-| xp against xn (own row) | 1% | 0.63% tt, 0.62% ss_cold, 0.64% ff_hot | `bus`, same run |
-| Output-to-input coupling of the bus (own row) | 0.3% of 100 fF | 0.115% at each of the three corners | `bus`, same run |
+| Storage row DRC, LVS, extraction, layout fault | 0 errors, match, LVS catches the fault | pass (KLayout and Magic DRC, netgen LVS, extraction, `read_switch_off_bus`), area 86,411 um2 at a 28.0 um cell pitch | `signoff run signoff/skavo_store.toml`, SIGNOFF PASS |
+| Read bus input capacitance, xp and xn (own row) | 250 fF | 224.0 and 225.4 fF at tt, 226.6 and 228.0 at ss_cold, 221.1 and 222.5 at ff_hot; outputs op and on 448.8 and 440.4 fF at tt | `bus` of skavo_store.toml, same run |
+| xp against xn (own row) | 1% | 0.62% tt, 0.62% ss_cold, 0.63% ff_hot | `bus`, same run |
+| Output-to-input coupling of the bus (own row) | 0.3% of 100 fF | 0.113% at each of the three corners | `bus`, same run |
 | Read-back gain error on the extracted row | 3% | 1.58 and 1.58% at tt; 4.81 and 4.84% at ss_cold (missed) | `readback`, signoff sim, two samples at each corner |
 | Read-back offset on the extracted row | 6 mV | 1.46 and 4.16 mV at tt; 1.32 and 3.44 mV at ss_cold | `readback`, same runs |
 | Read-back gain and offset spread on the extracted row | 0.5%, 2 mV | 0.109 and 0.111%, 0.42 and 0.43 mV at tt; 0.96 and 0.97% (missed), 0.23 and 0.36 mV at ss_cold | `readback`, same runs |
 
-Figures marked CI run come from the whole `.ci/run` on a clean clone of commit c687449 with an empty
+Figures marked CI run come from the whole `.ci/run` on a clean clone of commit af0333b with an empty
 HOME, which ended SIGNOFF OPEN for skavo (the two read-back gain rows and model_agreement open, all on
 the pending list) and SIGNOFF PASS for skavo_store. The commits after it change the README, the
-design notes, the pending list's reasons, `write_path` (not a CI bench), a comment and the tight-check
-switch of `readback`, the read-back tests' helper, the `minutes` of `intervals` and `readback`, and `tools/logic_power.py`, which now reads the netlist and the Liberty once (the same figures on that run's macro logs). The
-`signoff sim` figures come from single runs while designing. No run took more than 1.92 GB.
+pending list's reasons and a sizing comment in the amplifier's schematic, which the netlist does not
+carry. The `signoff sim` figures come from single runs while designing. No run took more than 1.92 GB.
 
 The macro bench starts the loop at each corner's locked vctrl with the sequencer's wake count cut to
 2 periods and the trigger already high when `ready` rises, so the line launches at the reference edges
@@ -85,24 +85,28 @@ Liberty energy by its net's toggle rate.
 
 ## CI time
 
-The whole CI run above took 61.1 minutes of wall time and 374.7 CPU minutes (user and system time of
+The whole CI run above took 74.8 minutes of wall time and 519.8 CPU minutes (user and system time of
 `.ci/run` and every process under it, build, pytest and the flow included, from `/usr/bin/time`) on
-8 cores (`nproc` 8, AMD EPYC family 25 model 1 at 2.45 GHz, 24 GB). Other simulations shared the
-machine for about the first 30 minutes, so the wall time and the per-run times below are somewhat
-high. The budget is the sum of every run's CPU at most 400 minutes and the wall at most 60 minutes on
-this machine, with the model's and the agreement's budgets (50 and 30 CPU minutes) counted in: 374.7
-plus 80 is 454.7 CPU minutes, 55 over. Without samples or corners dropped it does not fit yet; the
-time goes to `readback` and `intervals`, then `macro` and `wake`.
+8 cores (`nproc` 8, AMD EPYC family 25 model 1, 24 GB), with nothing else running but one
+simulation of a few seconds. The budget is the
+sum of every run's CPU at most 400 minutes and the wall at most 60 minutes on this machine, with the
+model's and the agreement's budgets (50 and 30 CPU minutes) counted in. With them this run comes to 600 CPU minutes, 200
+over, and its wall time is 15 minutes over, so neither is met. The same benches took 374.7 CPU minutes in the CI run of
+c687449 on the same kind of machine. `intervals` took the same time in both runs, while `readback`,
+`macro`, `wake` and `settle` took 1.25 to 1.65 times as long, `wake` with no circuit of its own
+changed, which points to the machine rather than the circuit; `powerup` adds 2.5 minutes.
+The time goes to `readback` and `intervals`, then `wake` and `macro`.
 
 | Bench | Runs | Seconds a run (ngspice's elapsed time) | Minutes in all | Settings |
 |---|---|---|---|---|
-| `intervals` | 200 | 24 to 86, median 38 | 127.9 | each corner starts at its locked vctrl, one pass (6 of 200 needed a second); 33 ps maximum step, bypass after an operating point solved without it, trtol=7, each crossing refined on a cubic; against reltol=1e-4, a 5 ps step, trtol=1 and no bypass on three samples at tt and three at ss_cold: spread within 5.8 ps^2, width ratio within 0.0015, widths within 4.2 ps |
-| `readback` | 25 | 258 to 511, median 365 | 160.6 | tapered writes, the amplifier held in reset outside the readouts, a 16 ns maximum step, trtol=3; against reltol=1e-4, trtol=1 and a 4 ns step (tt, one sample, written 3.00 to 2.41 ns): reads within 1.05 mV (0.52 mV rms), gain within 0.19% and offset within 0.49 mV a cell, most of it made during the writes |
-| `macro` | 5 | 733 to 831, median 759 | 64.2 | trtol=1, forced by the d_cosim sequencer; 90,747 iterations at tt against 114,649 for the 4.4 us run, SNDR 46.71 against 46.97 dB (removing the trigger's falling edge alone moved it by 1.5 dB) |
-| `wake` | 5 | 581 to 615, median 592 | 49.6 | 25 ps maximum step, each crossing refined on a cubic; a 32 ps step moved ff_hot from 49 to 59 ps, so it stays; the halved-step check was not rerun on this circuit |
-| `settle` | 9 | 43 to 52, median 50 | 7.2 | trtol=1, a second run of each sample with the dummy phase held |
-| `loop` | 5 | 7 to 10 | 0.7 | AC; one amplifier and one 32-cell bus for all four loops |
-| `pd` | 1 | 60 | 1.0 | |
+| `intervals` | 200 | 28 to 78, median 38 | 128.9 | each corner starts at its locked vctrl, one pass (6 of 200 needed a second); 33 ps maximum step, bypass after an operating point solved without it, trtol=7, each crossing refined on a cubic; against reltol=1e-4, a 5 ps step, trtol=1 and no bypass on three samples at tt and three at ss_cold: spread within 5.8 ps^2, width ratio within 0.0015, widths within 4.2 ps |
+| `readback` | 25 | 394 to 588, median 506 | 207.9 | tapered writes, the amplifier held in reset outside the readouts, a 16 ns maximum step, trtol=3; against reltol=1e-4, trtol=1 and a 4 ns step (tt, one sample, written 3.00 to 2.41 ns): reads within 1.05 mV (0.52 mV rms), gain within 0.19% and offset within 0.49 mV a cell, most of it made during the writes |
+| `macro` | 5 | 820 to 1023, median 984 | 79.8 | trtol=1, forced by the d_cosim sequencer; on the amplifier before its input ties, 90,747 iterations at tt against 114,649 for the 4.4 us run, SNDR 46.71 against 46.97 dB (removing the trigger's falling edge alone moved it by 1.5 dB) |
+| `wake` | 5 | 919 to 1053, median 982 | 81.7 | 25 ps maximum step, each crossing refined on a cubic; a 32 ps step moved ff_hot from 49 to 59 ps, so it stays; the halved-step check was not rerun on this circuit |
+| `settle` | 9 | 60 to 96, median 79 | 11.5 | trtol=1, a second run of each sample with the dummy phase held |
+| `loop` | 5 | 10 to 19 | 1.1 | AC; one amplifier and one 32-cell bus for all four loops |
+| `pd` | 1 | 76 | 1.3 | |
+| `powerup` | 5 | 27 to 36, median 29 | 2.5 | trtol=1, a 16 ns maximum step, no initial condition |
 | faults | 5 + 1 | | under 1 | the Miller-capacitor fault at `loop` on every corner, the logic fault at `logic` |
 | `logic`, `flow`, skavo_store | 1 each | | a few | Icarus; the stock OpenROAD flow; Magic and KLayout DRC, netgen LVS, extraction and the bus bench |
 | `model`, `agreement` (not built) | 10, 2 | 300, 900 (budget) | 50, 30 (budget) | |
@@ -148,7 +152,7 @@ The 32 cells, the reset dummy, the read bus and the input lines are drawn as one
 `skavo_store` (netlist `spice/skavo_store.spice`), by the Magic script `layout/skavo_store.tcl`. The
 script draws the storage cell once from the kit's own generators (`sky130::sky130_fd_pr__*_draw`, the
 schematic's devices and sizes) and places 32 copies in one row at a 28.0 um pitch and one orientation,
-so the row is 986 um long. The reset dummy sits at the left end, where the amplifier connects, and a
+so the row is 982.5 um long. The reset dummy sits at the left end, where the amplifier connects, and a
 pair of dummy capacitors with both plates on vss closes each end of the row. The rail header and its
 decoupling (`skavo_rail_array`) stay outside the block, in `spice/skavo_array.spice`, and reach it
 through the `vsw` port.
