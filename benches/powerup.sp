@@ -79,9 +79,10 @@ cdacn outn 0 1.5p
 .option trtol=1
 .control
 set num_threads=1
-save outp outn xp xn vcm park amp_reset iref
+save outp outn xp xn vcm
 tran 0.1n $&e68 0 16n uic
 let ocm = (v(outp) + v(outn)) / 2 - v(vcm)
+let ocm_abs = abs(ocm)
 let bcm = (v(xp) + v(xn)) / 2 - v(vcm)
 let vout = v(outp) - v(outn)
 
@@ -96,22 +97,17 @@ echo "bus_release_n_v = $&bus_n"
 * Output common mode against vcm at the end of the first reset, and its worst over the last two
 * amplify periods of cell 1, where the output has settled and the SAR samples.
 let cm_reset = 1
-let cm_read_hi = 1
-let cm_read_lo = 1
+let cm_read = 1
 let cm_next = 1
 let bus_read = 1
 let read_v = 0
 meas tran cm_reset find ocm at=$&e64
-meas tran cm_read_hi max ocm from=$&e65 to=$&e67
-meas tran cm_read_lo min ocm from=$&e65 to=$&e67
+meas tran cm_read max ocm_abs from=$&e65 to=$&e67
 meas tran read_v find vout at=$&e67
 meas tran bus_read find bcm at=$&e67
 meas tran cm_next find ocm at=$&e68
 let cm_reset_mv = cm_reset * 1000
-let cm_read_mv = abs(cm_read_hi) * 1000
-if abs(cm_read_lo) > abs(cm_read_hi)
-  let cm_read_mv = abs(cm_read_lo) * 1000
-end
+let cm_read_mv = cm_read * 1000
 let cm_error_mv = cm_read_mv
 if abs(cm_reset_mv) > cm_read_mv
   let cm_error_mv = abs(cm_reset_mv)
