@@ -71,8 +71,8 @@ reason; that list is printed at the end of every CI run.
 Figures marked CI run come from the whole `.ci/run` on a clean clone of commit af0333b with an empty
 HOME, which ended SIGNOFF OPEN for skavo (the two read-back gain rows and model_agreement open, all on
 the pending list) and SIGNOFF PASS for skavo_store. The commits after it change the README, the
-pending list's reasons and a sizing comment in the amplifier's schematic, which the netlist does not
-carry. The `signoff sim` figures come from single runs while designing. No run took more than 1.92 GB.
+pending list's reasons, a sizing comment in the amplifier's schematic, which the netlist does not
+carry, and the measures of `powerup`, which read the same figures at tt and ss_cold (signoff sim). The `signoff sim` figures come from single runs while designing. No run took more than 1.92 GB.
 
 The macro bench starts the loop at each corner's locked vctrl with the sequencer's wake count cut to
 2 periods and the trigger already high when `ready` rises, so the line launches at the reference edges
