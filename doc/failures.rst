@@ -893,8 +893,8 @@ the pfet input pair carried too little current, the second stage pulled both out
 and the dummy's flip-around coupled the outputs back into the bus, so the amplifier latched there.
 ``powerup`` read an output common mode 1020 mV off ``vcm`` at ss_cold and 101 mV off at tt, where the
 bus common mode during cell 1's read was still 502 mV high (signoff sim, nominal). No other bench saw
-it: ``settle`` sets the bus through an ideal bench switch, ``macro`` and ``readback`` start from an
-operating point. The amplifier now holds its inputs at ``vcm`` in power-down (1/0.15 um nfets on
+it: ``settle`` then set the bus through an ideal bench switch (it now relies on the amplifier's own
+tie), and ``macro`` and ``readback`` start from an operating point. The amplifier now holds its inputs at ``vcm`` in power-down (1/0.15 um nfets on
 ``pd``) and ties them to ``vcm`` through 8/0.15 um lvt nfets during the short, in place of the dummy's
 pair. ``powerup`` reads 14.3, 10.2, 13.6, 5.9 and 19.6 mV (tt, ss_cold, ff_hot, sf_cold, fs_hot).
 The first short after release is under 1 ns wide, because the drivers' ramps still run on the parked
