@@ -95,7 +95,8 @@ over, and its wall time is 15 minutes over, so neither is met. The same benches 
 c687449 on the same kind of machine. `intervals` took the same time in both runs, while `readback`,
 `macro`, `wake` and `settle` took 1.25 to 1.65 times as long, `wake` with no circuit of its own
 changed, which points to the machine rather than the circuit; `powerup` adds 2.5 minutes.
-The time goes to `readback` and `intervals`, then `wake` and `macro`.
+The time goes to `readback` and `intervals`, then `wake` and `macro`. A second whole run, on a clean clone of d7039bc with
+`../shared` beside it, passed in 75.5 minutes and 533.5 CPU minutes.
 
 | Bench | Runs | Seconds a run (ngspice's elapsed time) | Minutes in all | Settings |
 |---|---|---|---|---|
