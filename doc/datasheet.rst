@@ -25,7 +25,10 @@ Ports
      - 0.6 V reference for the bottom plates and the amplifier's output common mode
    * - ``iref``
      - analog in
-     - 10 uA into the macro, high impedance in power-down
+     - 10 uA into the macro, high impedance in power-down. At ss_cold the bias's power-down switch
+       in series with this pin sits at its threshold, so the pin must rise above ``vdd`` to take the
+       full 10 uA, and a source on the macro's own supply delivers less there. The ss_cold figures
+       were measured with an ideal current source.
    * - ``outp``, ``outn``
      - analog out
      - readout, 1.5 pF on each

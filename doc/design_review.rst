@@ -247,3 +247,10 @@ doc/datasheet.rst.
      - Own rows ``last_stage_width_tt`` to ``last_stage_width_fs_hot`` hold every sample's last-stage
        width at or above that corner's read-back width (CI run: 2.390, 2.553, 2.371, 2.553 and
        2.293 ns against 2.38, 2.55, 2.37, 2.55 and 2.29).
+   * - E4
+     - Two documents claimed more than the circuit gives: ``iref`` as a plain 10 uA input, though at
+       ss_cold the pin must rise above ``vdd``, and equal-delay stages, though on the extracted row the
+       write pulse widens along the line.
+     - Minor
+     - Both stated in the datasheet, README and pending list.
+     - None; documents only.

@@ -2,7 +2,8 @@
 
 Skavo is a 32-cell differential analog sampling memory for a detector front-end in SKY130. A
 delay-locked line of 32 equal-delay stages writes the cells 1 ns apart, so the array holds a 32 ns
-window of the input sampled at 1 GS/s. The window is then read out one cell at a time through a
+window of the input sampled at 1 GS/s. The delays are equal on the schematic row; on the extracted
+row the write pulse widens along the line (see `layout_array` in signoff/pending). The window is then read out one cell at a time through a
 flip-around amplifier into the 1.5 pF capacitor DAC of the chip's SAR converter. The macro has a
 power-down pin and a sequencer in SystemVerilog that runs wake-up, capture and readout. The line
 has two dummy stages after stage 32, and each writes a dummy cell that is never read, so that cells
