@@ -17,9 +17,12 @@ wake: DLL lock from power-down release
 
 vdd vdd 0 {vdd}
 
-* reference current
-iref vdd iref 10u
-rref iref vdd 1Meg
+* reference current: the datasheet's 10 uA from a pfet mirror on the macro's supply, fed by a 10 uA
+* sink, so the pin cannot rise above vdd (an ideal source with 1 Mohm to vdd gave 11.24 uA at ff_hot)
+isink mirror 0 10u
+XMmird mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMmir irefm mirror vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+virefm irefm iref 0
 Xbias iref pd vbn vbp vdd 0 skavo_bias
 
 * clk_ref rises at 10 ns + k 32 ns; pd falls at 20 ns; run and hold move 1 ns after the edge at 42 ns
@@ -77,15 +80,17 @@ Xc33 tap33 vdd 0 cellload
 Xc34 tap34 vdd 0 cellload
 
 * The loop capacitor holds charge, so bypass stays off. Tried with trtol=7, it moved the figure from
-* 5 to 66 ps at tt and from 49 to 237 ps at ff_hot.
-.option trtol=1
+* 5 to 66 ps at tt and from 49 to 237 ps at ff_hot. The loop settles where a few tenths of a
+* femtocoulomb balance each period, so the Newton tolerance is tightened too: at the project's
+* reltol=2e-3 the ff_hot figure read 24.1, 20.2 and 29.6 ps at 25, 12.5 and 6.25 ps steps, each steady
+* from period to period; at reltol=1e-4 it reads 17.8, 17.6 and 17.0 ps.
+.option trtol=1 reltol=1e-4
 .control
 set num_threads=1
-save vdd xdll.tap0 tap32 vctrl xdll.vsw xdll.launch
+save vdd xdll.tap0 tap32 vctrl xdll.vsw xdll.launch i(virefm)
 * The step limit keeps the edge times steady. At the default step the error wandered by about 40 ps
 * rms from period to period at tt; at 25 ps it was the same in every period. ngspice takes the step
-* limit from the analysis line and keeps it through a stop and resume, so it holds for the whole run,
-* and 32 ps already moved the figure by 5 ps at tt and 10 ps at ff_hot.
+* limit from the analysis line and keeps it through a stop and resume, so it holds for the whole run.
 tran 1n 2.12u 0 $&tmax
 let vh = v(vdd)[0]/2
 let release = 20n
@@ -194,6 +199,12 @@ while k < count - 1
   let k = k + 1
 end
 echo "g = $&g"
+* current into the iref pin over the last reference period
+let tend = time[length(time)-1]
+let tlast = tend - 32n
+meas tran iref_avg avg i(virefm) from=$&tlast to=$&tend
+let iref_ua = iref_avg*1e6
+echo "iref_ua = $&iref_ua"
 let vfinal = v(vctrl)[length(v(vctrl))-1]
 echo "vctrl_final = $&vfinal"
 let k = 0

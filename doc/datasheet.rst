@@ -27,8 +27,9 @@ Ports
      - analog in
      - 10 uA into the macro, high impedance in power-down. At ss_cold the bias's power-down switch
        in series with this pin sits at its threshold, so the pin must rise above ``vdd`` to take the
-       full 10 uA, and a source on the macro's own supply delivers less there. The ss_cold figures
-       were measured with an ideal current source.
+       full 10 uA, and a source on the macro's own supply delivers less there. The wake-up and
+       power-up figures were measured with a pfet mirror on ``vdd`` (6.26 uA at ss_cold in the
+       wake-up bench); the other ss_cold figures were measured with an ideal current source.
    * - ``outp``, ``outn``
      - analog out
      - readout, 1.5 pF on each

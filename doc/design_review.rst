@@ -32,7 +32,7 @@ doc/datasheet.rst.
      - Serious
      - Reset flip-flops whose outputs are ended together by a timer with an N-starved and a
        P-starved half like a line stage, so both pump windows are open for 200 to 300 ps at lock
-       (230 to 269 ps over the corners) and the static error is under 30 ps (26 ps worst, ff_hot).
+       (230 to 269 ps over the corners) and the static error is under 30 ps (23 ps worst, ss_cold).
        Pump currents matched within 10% (7.7% worst, sf_cold).
      - ``pfd_skew`` at the locked vctrl of each corner (net charge against skew from -100 to +100 ps,
        overlap, static phase error); ``pump`` (up against down current over vctrl 1.00 to 1.10 V);
@@ -254,3 +254,9 @@ doc/datasheet.rst.
      - Minor
      - Both stated in the datasheet, README and pending list.
      - None; documents only.
+   * - E5
+     - Fed a real 10 uA, ``wake`` read 57.8 ps at ff_hot: the pump's park pfet leaked 11.8 nA into
+       ``vctrl``.
+     - Serious
+     - Park pfet made hvt (6.7 pA).
+     - ``wake`` on a pfet-mirror source at reltol=1e-4; own row ``wake_up_margin`` (40 ps).

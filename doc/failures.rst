@@ -903,3 +903,35 @@ until 1 ns before release, against that tie, ss_cold read 53.6 mV off on cell 1 
 2's reset (signoff sim on a changed copy of the bench, not committed).
 In the CI run of af0333b the macro's SNDR reads 46.0, 41.0, 49.9, 46.3 and 43.6 dB against 46.7, 41.4,
 51.7, 48.4 and 44.2 dB before the change, still above the limits; the cause of the drop was not traced.
+
+Wake-up lock error: the park switch leaked into the loop capacitor
+------------------------------------------------------------------
+The ``wake`` bench fed ``iref`` from an ideal 10 uA source with 1 Mohm to ``vdd``, which gave the
+pin 11.24 uA at ff_hot, and its 49.4 ps there sat inside a step error of several picoseconds. Fed the
+datasheet's 10 uA from a pfet mirror on ``vdd`` (L=2, W=10 um), the bench read 57.8 ps at ff_hot at
+a 25 ps step and 56.7 ps at 12.5 ps, and 55.7 ps at reltol=1e-4 and 25 ps (the settings below), over the 50 ps row
+(signoff sim, nominal).
+
+The cause is the pump's park switch, the 2/0.15 um pfet that pulls ``vctrl`` to ``vdd`` in
+power-down. While the loop runs its gate is at ``vdd`` and it leaks into ``vctrl``: 11.8 nA at ff_hot
+(operating point at the lock, vctrl 1.024 V), 4.0 nA at fs_hot and 23 pA at tt. Over a 32 ns period
+that is 0.38 fC, which the detector must take back with a net down window of about 38 ps every period
+(the fix below moved the figure from 55.7 to 17.8 ps). ``pfd_skew`` reads the loop capacitor's step over 20 ns, so it counted 20/32 of
+the leakage as the detector's: its 26.0 ps at ff_hot was mostly this. The tap inverters and the
+detector's input buffers add nothing: in the loop at ff_hot the error reads -23 ps at the taps, -24
+ps at the tap inverters' outputs, -25 ps at the flip-flop clocks and -24 ps between the flip-flop
+outputs (one run after the fix, 25 ps step, reltol=2e-3).
+
+The switch is now a pfet_01v8_hvt of the same size, which leaks 6.7 pA at ff_hot. ``pfd_skew`` gives
+4.3 ps at ff_hot (26.0 before) and 15.4 ps at fs_hot (8.5 before, where the leakage had offset the
+detector's own error); tt, ss_cold and sf_cold are unchanged.
+
+The figure also depended on the Newton tolerance. At the project's reltol=2e-3 the ff_hot figure
+after the fix read 24.1, 20.2 and 29.6 ps at 25, 12.5 and 6.25 ps maximum steps, each steady from
+period to period, so no step was fine enough. At reltol=1e-4 it reads 17.8, 17.6 and 17.0 ps at the same
+steps, and ``wake`` now runs at reltol=1e-4 and a 25 ps step. The remaining 13 ps or so between the
+loop and ``pfd_skew`` at ff_hot was not traced further.
+
+At ss_cold the mirror delivers 6.26 uA, because the pin must rise above ``vdd`` to take 10 uA there
+(datasheet, ports), so the pump runs on less current: the loop stays within 50 ps from period 44 and
+reads 29.2 ps (signoff sim, nominal).

@@ -74,12 +74,12 @@ C {lab_pin.sym} 1080 400 0 0 {name=l38 lab=pdb}
 C {lab_pin.sym} 1120 430 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1120 400 0 0 {name=l40 lab=vss}
 T {enable, off in power-down; wide for the same reason} 1040 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 400 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1380 400 0 0 {name=l42 lab=pdb}
 C {lab_pin.sym} 1420 430 0 0 {name=l43 lab=vctrl}
 C {lab_pin.sym} 1420 400 0 0 {name=l44 lab=vdd}
-T {parks vctrl at vdd (fast end) in power-down} 1340 460 0 0 0.2 0.2 {}
+T {parks vctrl at vdd (fast end) in power-down; hvt, as the standard pfet leaks 11.8 nA into vctrl at ff_hot, 38 ps of static error} 1340 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 400 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 370 0 0 {name=l45 lab=vctrl}
 C {lab_pin.sym} 1700 430 0 0 {name=l46 lab=vss}

@@ -49,7 +49,7 @@ reason; that list is printed at the end of every CI run.
 | First- and second-stage CM phase margins | 45 deg | 101.0 to 107.6 and 82.9 to 87.7 over the five corners | `loop`, CI run |
 | Output common mode after a 10 us supply ramp from 0 V, end of the wake's reset and cell 1's read (own row) | 50 mV | 14.3 tt, 10.2 ss_cold, 13.6 ff_hot, 5.9 sf_cold, 19.6 fs_hot mV | `powerup`, CI run |
 | Offset left unsettled by the reset | 1% (own row) | worst of two mismatch samples 0.91 ss_cold, 0.26 fs_hot % | `settle`, CI run |
-| Wake-up lock error | 50 ps | 5.1 tt, 16.2 ss_cold, 49.4 ff_hot, 9.7 sf_cold, 6.0 fs_hot ps | `wake`, CI run |
+| Wake-up lock error, `iref` from a pfet mirror on `vdd` (6.26 uA at ss_cold) | 50 ps; 40 ps own row `wake_up_margin` (the plan's margin) | 1.5 tt, 29.2 ss_cold, 17.8 ff_hot, 1.8 sf_cold, 9.0 fs_hot ps; 17.9 ps at ff_rc_high | `wake`, signoff sim |
 | Power-down current at ff_hot, every pin counted, inputs at opposite full scale | 2 uA | 0.999 uA: 0.321 analog (vdd, inp, inn, vcm, iref, outp, outn by magnitude) and 0.678 logic leakage from the ff_100C_1v95 Liberty | `pd`, CI run |
 | Write leads (plan, "Storage cells") | k+2 at least 4 write time constants ahead, k+3 at least 100 ps behind | k+2 7.1, 2.7, 9.8, 6.6, 0.5 time constants; k+3 80, 90, 64, 180, 38 ps ahead instead of behind (tt, ss_cold, ff_hot, sf_cold, fs_hot) | `write_path`, signoff sim, nominal |
 | Wake-up from an empty loop capacitor, pd low, rst_n released | 50 ps | 38 tt, 58 ss_cold, 101 ff_hot, 115 sf_cold, 39 fs_hot ps after 1.6 us; locks at every corner, under 50 ps from period 48 to 65 (open, on the line before this landing's changes) | `wake_empty`, signoff sim |
@@ -58,8 +58,8 @@ reason; that list is printed at the end of every CI run.
 | Sequencer through the stock OpenROAD flow, routed: violations | 0 | 0 (route DRC, unrouted nets, antenna nets) | `flow`, signoff sim |
 | Worst setup and hold slack, ss_n40C_1v60 and ff_n40C_1v95 Liberty, 5% derate, after routing | 0 ns | setup 5.30 ns (slow), hold 0.097 ns (fast) | `flow`, signoff sim |
 | Line rail at the first launch | | 1.798 V tt, 1.618 V at the 1.62 V corners, 54 ns after release | `wake`, signoff sim |
-| Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 230 tt, 255 ss_cold, 247 ff_hot, 269 sf_cold, 234 fs_hot ps; static error 5.0, 23, 26, 2.1, 8.5 ps | `pfd_skew`, signoff sim |
-| Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 3.4 tt, 5.3 ss_cold, 1.8 ff_hot, 7.7 sf_cold, 2.7 fs_hot % worst over the range, the up side the weaker at every corner | `pump`, signoff sim |
+| Detector overlap and static phase error | 200 to 300 ps, 30 ps | overlap 230 tt, 255 ss_cold, 247 ff_hot, 269 sf_cold, 234 fs_hot ps; static error 5.0, 22.7, 4.3, 2.1, 15.4 ps | `pfd_skew`, signoff sim |
+| Pump up against down current, vctrl 1.00 to 1.10 V | 10% | 3.4 tt, 5.3 ss_cold, 2.0 ff_hot, 7.7 sf_cold, 2.8 fs_hot % worst over the range, the up side the weaker at every corner | `pump`, signoff sim |
 | Select and reset edges after the reference edge (the select's fall is the SAR hold) | 3 to 8 ns | first / last edge 3.59 / 7.45 tt, 3.72 / 7.60 ss_cold, 3.52 / 7.35 ff_hot, 3.63 / 7.30 sf_cold, 3.62 / 7.51 fs_hot ns; the select falls 3.52 (ff_hot) to 3.89 ns (ss_cold) after the edge; crossing corners below | `overlap`, signoff sim |
 | Storage row DRC, LVS, extraction, layout fault | 0 errors, match, LVS catches the fault | pass (KLayout and Magic DRC, netgen LVS, extraction, `read_switch_off_bus`), area 86,411 um2 at a 28.0 um cell pitch | `signoff run signoff/skavo_store.toml`, SIGNOFF PASS |
 | Read bus input capacitance, xp and xn (own row) | 250 fF | 224.0 and 225.4 fF at tt, 226.6 and 228.0 at ss_cold, 221.1 and 222.5 at ff_hot; outputs op and on 448.8 and 440.4 fF at tt | `bus` of skavo_store.toml, same run |
@@ -104,7 +104,7 @@ The time goes to `readback` and `intervals`, then `wake` and `macro`. A second w
 | `intervals` | 200 | 28 to 78, median 38 | 128.9 | each corner starts at its locked vctrl, one pass (6 of 200 needed a second); 33 ps maximum step, bypass after an operating point solved without it, trtol=7, each crossing refined on a cubic; against reltol=1e-4, a 5 ps step, trtol=1 and no bypass on three samples at tt and three at ss_cold: spread within 5.8 ps^2, width ratio within 0.0015, widths within 4.2 ps |
 | `readback` | 25 | 394 to 588, median 506 | 207.9 | tapered writes, the amplifier held in reset outside the readouts, a 16 ns maximum step, trtol=3; against reltol=1e-4, trtol=1 and a 4 ns step (tt, one sample, written 3.00 to 2.41 ns): reads within 1.05 mV (0.52 mV rms), gain within 0.19% and offset within 0.49 mV a cell, most of it made during the writes |
 | `macro` | 5 | 820 to 1023, median 984 | 79.8 | trtol=1, forced by the d_cosim sequencer; on the amplifier before its input ties, 90,747 iterations at tt against 114,649 for the 4.4 us run, SNDR 46.71 against 46.97 dB (removing the trigger's falling edge alone moved it by 1.5 dB) |
-| `wake` | 5 | 919 to 1053, median 982 | 81.7 | 25 ps maximum step, each crossing refined on a cubic; a 32 ps step moved ff_hot from 49 to 59 ps, so it stays; the halved-step check was not rerun on this circuit |
+| `wake` | 5 | 919 to 1053, median 982 | 81.7 | reltol=1e-4 and a 25 ps maximum step, each crossing refined on a cubic; at ff_hot 12.5 and 6.25 ps steps read 17.6 and 17.0 ps against 17.8 (signoff sim); at reltol=2e-3 the step moved it by up to 9 ps. The run times are from the CI run of af0333b, at reltol=2e-3; one run at reltol=1e-4 took 1272 s at ff_hot beside seven others |
 | `settle` | 9 | 60 to 96, median 79 | 11.5 | trtol=1, a second run of each sample with the dummy phase held |
 | `loop` | 5 | 10 to 19 | 1.1 | AC; one amplifier and one 32-cell bus for all four loops |
 | `pd` | 1 | 76 | 1.3 | |
@@ -129,7 +129,7 @@ before the two written dummy cells were added, and were not repeated on the pres
 | Line, `intervals` | interval spread, ps^2 / width ratio | 569 mean of 40 / 0.776 lowest | 0.57 / 0.960 nominal | 1.25 / 0.973 nominal |
 | Detector, `pfd_skew` | overlap / static error, ps | 236 / 8.9 | 247 / 25.9 | 255 / 22.5 |
 | Pump, `pump` | worst up against down current, % | 4.0 | 1.8 | 5.3 |
-| DLL, `wake` | lock error, ps | 25 | 54 | 15 |
+| DLL, `wake` | lock error, ps | 25 | 17.9 (present circuit, reltol=1e-4; 54 before) | 15 |
 | Amplifier, `amp_op` | smallest saturation margin (tail, first stage), V | 0.47, 0.51 | 0.77, 0.82 | 0.21, 0.18 |
 | Amplifier, `loop` | read / reset / CM1 / CM2 phase margin, deg | 81.9 / 71.8 / 101.5 / 83.0 | 93.8 / 81.4 / 105.9 / 87.3 | 75.6 / 64.1 / 104.2 / 79.6 |
 | Amplifier, `settle` | settling, ns / offset left by the reset, % (2 samples) | 43.2 / 0.16 | 52.0 / 0.93 | 34.1 / 0.53 |
@@ -144,8 +144,9 @@ and then divided by zero; the bench is mended. The drivers' last edge came 10.5 
 resistor and capacitor corners. Their delays now come from ramps starved by the line's held vctrl and
 vctrlp, and every edge lands 3.5 to 7.7 ns after the reference edge at every corner (the drivers' off
 gap is now taken from the select's fall to the short, which turns on before the dummy). The loop's
-lock error at ff_rc_high is 54 ps, as at ff_hot (51 ps), where the wake-up row is open; it is listed
-in `signoff/pending`. The detector and pump rows were rerun after the detector's timer gained its
+lock error at ff_rc_high, 54 ps in these runs, is 17.9 ps on the present circuit (the pump's park
+switch made hvt, `iref` from a pfet mirror, reltol=1e-4); the other crossing runs are listed in
+`signoff/pending`. The detector and pump rows were rerun after the detector's timer gained its
 P-starved half.
 
 ## Storage row layout
