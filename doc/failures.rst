@@ -935,3 +935,10 @@ loop and ``pfd_skew`` at ff_hot was not traced further.
 At ss_cold the mirror delivers 6.26 uA, because the pin must rise above ``vdd`` to take 10 uA there
 (datasheet, ports), so the pump runs on less current: the loop stays within 50 ps from period 44 and
 reads 29.2 ps (signoff sim, nominal).
+
+In the CI run of 81df912 the macro's SNDR reads 45.0, 40.5, 42.6, 46.8 and 42.8 dB (tt, ss_cold,
+ff_hot, sf_cold, fs_hot) against 46.0, 41.0, 49.9, 46.3 and 43.6 dB in the run of af0333b, all above
+their limits; every other row outside ``wake`` reads as before. At ff_hot ``vctrl`` stood at 1.0248 V
+when ``ready`` rose, against the 1.0225 V that the macro bench starts from and ``wake`` settles at,
+so with the bench's shortened wake the loop was still moving during the capture. The drop was not
+traced further.

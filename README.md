@@ -35,7 +35,7 @@ reason; that list is printed at the end of every CI run.
 
 | Row or check | Limit | Figure | Run |
 |---|---|---|---|
-| Whole macro, 62.5 MHz sine SNDR | 40 dB at tt, 33 dB at every corner | 46.0 tt, 41.0 ss_cold, 49.9 ff_hot, 46.3 sf_cold, 43.6 fs_hot dB | `macro`, CI run |
+| Whole macro, 62.5 MHz sine SNDR | 40 dB at tt, 33 dB at every corner | 45.0 tt, 40.5 ss_cold, 42.6 ff_hot, 46.8 sf_cold, 42.8 fs_hot dB | `macro`, CI run |
 | Active power at tt | 1.5 mW | 1.297 mW: 1.267 analog while the line runs (0.633 while reading) and 0.030 for the sequencer from the tt Liberty at the running state's simulated activity (0.046 while reading; the bound with every pin switching each period is 0.210) | `macro`, CI run |
 | Sampling interval spread | 900 ps^2 | mean of 40 mismatch samples: 464 tt, 506 ss_cold, 747 ff_hot, 533 sf_cold, 446 fs_hot ps^2 | `intervals`, CI run |
 | Pulse survival at ss_cold | 0.70 | 0.881 lowest of 40 mismatch samples (0.826 tt, 0.801 ff_hot, 0.887 sf_cold, 0.747 fs_hot, not judged there) | `intervals`, CI run |
@@ -49,7 +49,7 @@ reason; that list is printed at the end of every CI run.
 | First- and second-stage CM phase margins | 45 deg | 101.0 to 107.6 and 82.9 to 87.7 over the five corners | `loop`, CI run |
 | Output common mode after a 10 us supply ramp from 0 V, end of the wake's reset and cell 1's read (own row) | 50 mV | 14.3 tt, 10.2 ss_cold, 13.6 ff_hot, 5.9 sf_cold, 19.6 fs_hot mV | `powerup`, CI run |
 | Offset left unsettled by the reset | 1% (own row) | worst of two mismatch samples 0.91 ss_cold, 0.26 fs_hot % | `settle`, CI run |
-| Wake-up lock error, `iref` from a pfet mirror on `vdd` (6.26 uA at ss_cold) | 50 ps; 40 ps own row `wake_up_margin` (the plan's margin) | 1.5 tt, 29.2 ss_cold, 17.8 ff_hot, 1.8 sf_cold, 9.0 fs_hot ps; 17.9 ps at ff_rc_high | `wake`, signoff sim |
+| Wake-up lock error, `iref` from a pfet mirror on `vdd` (6.26 uA at ss_cold) | 50 ps; 40 ps own row `wake_up_margin` (the plan's margin) | 1.5 tt, 29.2 ss_cold, 17.8 ff_hot, 1.8 sf_cold, 9.0 fs_hot ps (CI run); 17.9 ps at ff_rc_high (signoff sim) | `wake` |
 | Power-down current at ff_hot, every pin counted, inputs at opposite full scale | 2 uA | 0.999 uA: 0.321 analog (vdd, inp, inn, vcm, iref, outp, outn by magnitude) and 0.678 logic leakage from the ff_100C_1v95 Liberty | `pd`, CI run |
 | Write leads (plan, "Storage cells") | k+2 at least 4 write time constants ahead, k+3 at least 100 ps behind | k+2 7.1, 2.7, 9.8, 6.6, 0.5 time constants; k+3 80, 90, 64, 180, 38 ps ahead instead of behind (tt, ss_cold, ff_hot, sf_cold, fs_hot) | `write_path`, signoff sim, nominal |
 | Wake-up from an empty loop capacitor, pd low, rst_n released | 50 ps | 38 tt, 58 ss_cold, 101 ff_hot, 115 sf_cold, 39 fs_hot ps after 1.6 us; locks at every corner, under 50 ps from period 48 to 65 (open, on the line before this landing's changes) | `wake_empty`, signoff sim |
@@ -69,11 +69,10 @@ reason; that list is printed at the end of every CI run.
 | Read-back offset on the extracted row | 6 mV | 1.46 and 4.16 mV at tt; 1.32 and 3.44 mV at ss_cold | `readback`, same runs |
 | Read-back gain and offset spread on the extracted row | 0.5%, 2 mV | 0.109 and 0.111%, 0.42 and 0.43 mV at tt; 0.96 and 0.97% (missed), 0.23 and 0.36 mV at ss_cold | `readback`, same runs |
 
-Figures marked CI run come from the whole `.ci/run` on a clean clone of commit af0333b with an empty
+Figures marked CI run come from the whole `.ci/run` on a clean clone of commit 81df912 with an empty
 HOME, which ended SIGNOFF OPEN for skavo (the two read-back gain rows and model_agreement open, all on
-the pending list) and SIGNOFF PASS for skavo_store. The commits after it change the README, the
-pending list's reasons, a sizing comment in the amplifier's schematic, which the netlist does not
-carry, and the measures of `powerup`, which read the same figures at tt and ss_cold (signoff sim). The `signoff sim` figures come from single runs while designing. No run took more than 1.92 GB.
+the pending list) and SIGNOFF PASS for skavo_store. The commits after it change only the README and
+the failure notes. The `signoff sim` figures come from single runs while designing. No run took more than 1.92 GB.
 
 The macro bench starts the loop at each corner's locked vctrl with the sequencer's wake count cut to
 2 periods and the trigger already high when `ready` rises, so the line launches at the reference edges
@@ -86,29 +85,26 @@ Liberty energy by its net's toggle rate.
 
 ## CI time
 
-The whole CI run above took 74.8 minutes of wall time and 519.8 CPU minutes (user and system time of
+The whole CI run above took 80.5 minutes of wall time and 576.2 CPU minutes (user and system time of
 `.ci/run` and every process under it, build, pytest and the flow included, from `/usr/bin/time`) on
-8 cores (`nproc` 8, AMD EPYC family 25 model 1, 24 GB), with nothing else running but one
-simulation of a few seconds. The budget is the
+8 cores (`nproc` 8, AMD EPYC family 25 model 1, 24 GB), with nothing else running. The budget is the
 sum of every run's CPU at most 400 minutes and the wall at most 60 minutes on this machine, with the
-model's and the agreement's budgets (50 and 30 CPU minutes) counted in. With them this run comes to 600 CPU minutes, 200
-over, and its wall time is 15 minutes over, so neither is met. The same benches took 374.7 CPU minutes in the CI run of
-c687449 on the same kind of machine. `intervals` took the same time in both runs, while `readback`,
-`macro`, `wake` and `settle` took 1.25 to 1.65 times as long, `wake` with no circuit of its own
-changed, which points to the machine rather than the circuit; `powerup` adds 2.5 minutes.
-The time goes to `readback` and `intervals`, then `wake` and `macro`. A second whole run, on a clean clone of d7039bc with
-`../shared` beside it, passed in 75.5 minutes and 533.5 CPU minutes.
+model's and the agreement's budgets (50 and 30 CPU minutes) counted in. With them this run comes to
+656 CPU minutes, 256 over, and its wall time is 20.5 minutes over, so neither is met. The CI run of
+af0333b took 519.8 CPU minutes and 74.8 minutes of wall time, and that of c687449 374.7 and 61.1;
+`wake` at reltol=1e-4 now takes 123.1 CPU minutes against 81.7 at reltol=2e-3 in the run of af0333b.
+The time goes to `readback`, then `intervals`, `wake` and `macro`.
 
 | Bench | Runs | Seconds a run (ngspice's elapsed time) | Minutes in all | Settings |
 |---|---|---|---|---|
-| `intervals` | 200 | 28 to 78, median 38 | 128.9 | each corner starts at its locked vctrl, one pass (6 of 200 needed a second); 33 ps maximum step, bypass after an operating point solved without it, trtol=7, each crossing refined on a cubic; against reltol=1e-4, a 5 ps step, trtol=1 and no bypass on three samples at tt and three at ss_cold: spread within 5.8 ps^2, width ratio within 0.0015, widths within 4.2 ps |
-| `readback` | 25 | 394 to 588, median 506 | 207.9 | tapered writes, the amplifier held in reset outside the readouts, a 16 ns maximum step, trtol=3; against reltol=1e-4, trtol=1 and a 4 ns step (tt, one sample, written 3.00 to 2.41 ns): reads within 1.05 mV (0.52 mV rms), gain within 0.19% and offset within 0.49 mV a cell, most of it made during the writes |
-| `macro` | 5 | 820 to 1023, median 984 | 79.8 | trtol=1, forced by the d_cosim sequencer; on the amplifier before its input ties, 90,747 iterations at tt against 114,649 for the 4.4 us run, SNDR 46.71 against 46.97 dB (removing the trigger's falling edge alone moved it by 1.5 dB) |
-| `wake` | 5 | 919 to 1053, median 982 | 81.7 | reltol=1e-4 and a 25 ps maximum step, each crossing refined on a cubic; at ff_hot 12.5 and 6.25 ps steps read 17.6 and 17.0 ps against 17.8 (signoff sim); at reltol=2e-3 the step moved it by up to 9 ps. The run times are from the CI run of af0333b, at reltol=2e-3; one run at reltol=1e-4 took 1272 s at ff_hot beside seven others |
-| `settle` | 9 | 60 to 96, median 79 | 11.5 | trtol=1, a second run of each sample with the dummy phase held |
-| `loop` | 5 | 10 to 19 | 1.1 | AC; one amplifier and one 32-cell bus for all four loops |
-| `pd` | 1 | 76 | 1.3 | |
-| `powerup` | 5 | 27 to 36, median 29 | 2.5 | trtol=1, a 16 ns maximum step, no initial condition |
+| `intervals` | 200 | 28 to 86, median 40 | 137.4 | each corner starts at its locked vctrl, one pass (6 of 200 needed a second); 33 ps maximum step, bypass after an operating point solved without it, trtol=7, each crossing refined on a cubic; against reltol=1e-4, a 5 ps step, trtol=1 and no bypass on three samples at tt and three at ss_cold: spread within 5.8 ps^2, width ratio within 0.0015, widths within 4.2 ps |
+| `readback` | 25 | 439 to 559, median 490 | 207.1 | tapered writes, the amplifier held in reset outside the readouts, a 16 ns maximum step, trtol=3; against reltol=1e-4, trtol=1 and a 4 ns step (tt, one sample, written 3.00 to 2.41 ns): reads within 1.05 mV (0.52 mV rms), gain within 0.19% and offset within 0.49 mV a cell, most of it made during the writes |
+| `macro` | 5 | 946 to 1096, median 1065 | 87.1 | trtol=1, forced by the d_cosim sequencer; on the amplifier before its input ties, 90,747 iterations at tt against 114,649 for the 4.4 us run, SNDR 46.71 against 46.97 dB (removing the trigger's falling edge alone moved it by 1.5 dB) |
+| `wake` | 5 | 1342 to 1549, median 1517 | 123.1 | reltol=1e-4 and a 25 ps maximum step, each crossing refined on a cubic; at ff_hot 12.5 and 6.25 ps steps read 17.6 and 17.0 ps against 17.8 (signoff sim); at reltol=2e-3 the step moved it by up to 9 ps |
+| `settle` | 9 | 62 to 82, median 74 | 10.9 | trtol=1, a second run of each sample with the dummy phase held |
+| `loop` | 5 | 9 to 16 | 1.0 | AC; one amplifier and one 32-cell bus for all four loops |
+| `pd` | 1 | 86 | 1.4 | |
+| `powerup` | 5 | 33 to 39, median 38 | 3.1 | trtol=1, a 16 ns maximum step, no initial condition |
 | faults | 5 + 1 | | under 1 | the Miller-capacitor fault at `loop` on every corner, the logic fault at `logic` |
 | `logic`, `flow`, skavo_store | 1 each | | a few | Icarus; the stock OpenROAD flow; Magic and KLayout DRC, netgen LVS, extraction and the bus bench |
 | `model`, `agreement` (not built) | 10, 2 | 300, 900 (budget) | 50, 30 (budget) | |
