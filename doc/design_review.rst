@@ -247,16 +247,15 @@ doc/datasheet.rst.
      - Own rows ``last_stage_width_tt`` to ``last_stage_width_fs_hot`` hold every sample's last-stage
        width at or above that corner's read-back width (CI run: 2.390, 2.553, 2.371, 2.553 and
        2.293 ns against 2.38, 2.55, 2.37, 2.55 and 2.29).
-   * - E4
-     - Two documents claimed more than the circuit gives: ``iref`` as a plain 10 uA input, though at
-       ss_cold the pin must rise above ``vdd``, and equal-delay stages, though on the extracted row the
-       write pulse widens along the line.
-     - Minor
-     - Both stated in the datasheet, README and pending list.
-     - None; documents only.
-   * - E5
-     - Fed a real 10 uA, ``wake`` read 57.8 ps at ff_hot: the pump's park pfet leaked 11.8 nA into
-       ``vctrl``.
+   * - E3
+     - Fed a real 10 uA, ``wake`` read 55.7 ps at ff_hot, its margin inside the step error: the
+       pump's park pfet leaked 11.8 nA into ``vctrl``.
      - Serious
-     - Park pfet made hvt (6.7 pA).
-     - ``wake`` on a pfet-mirror source at reltol=1e-4; own row ``wake_up_margin`` (40 ps).
+     - Park pfet hvt; ``wake`` at reltol=1e-4.
+     - ``wake`` at every corner, own row ``wake_up_margin``; halving its step moves ff_hot 0.2 ps.
+   * - E5
+     - On the extracted row, at its own lock, the write pulse at tt is about twice as wide at tap 32
+       as at tap 1.
+     - Serious
+     - Not made; stated in the README.
+     - None yet; pending ``layout_array``.
