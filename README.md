@@ -71,8 +71,8 @@ reason; that list is printed at the end of every CI run.
 
 Figures marked CI run come from the whole `.ci/run` on a clean clone of commit 81df912 with an empty
 HOME, which ended SIGNOFF OPEN for skavo (the two read-back gain rows and model_agreement open, all on
-the pending list) and SIGNOFF PASS for skavo_store. The commits after it change only the README and
-the failure notes. The `signoff sim` figures come from single runs while designing. No run took more than 1.92 GB.
+the pending list) and SIGNOFF PASS for skavo_store. The commits after it change only the README, the
+failure notes, the design review's ids and a pending row's text. The `signoff sim` figures come from single runs while designing. No run took more than 1.92 GB.
 
 The macro bench starts the loop at each corner's locked vctrl with the sequencer's wake count cut to
 2 periods and the trigger already high when `ready` rises, so the line launches at the reference edges
